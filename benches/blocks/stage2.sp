@@ -1,0 +1,34 @@
+stage 2 block: main current against the subsidiary current in two-stage mode
+
+.include cir/ldo_bias.sp
+.include cir/ldo_stage2.sp
+.include cir/ldo_pass.sp
+.param vdd=1.8
+
+vin VIN 0 {vdd}
+ibias VIN IBIAS 2u
+rbias VIN IBIAS 50meg
+vout VOUT 0 1.2
+venb enb 0 0
+vx x 0 1.2
+visns isns 0 0.7
+xbias VIN 0 IBIAS VOUT nbias pbias vcasn ldo_bias
+xstage2 VIN 0 x mg enb nbias pbias ldo_stage2
+xpass VIN 0 VOUT x mg isns ldo_pass
+
+.control
+dc vx 1.3 0.5 -0.005
+let isub = -i(v.xpass.vsub)
+let imain = -i(v.xpass.vmain)
+meas dc entry_sub find isub when imain=0.1m
+meas dc main_at_2ma_sub find imain when isub=2m
+let entry_sub_ma = entry_sub*1e3
+let gain_at_2ma = main_at_2ma_sub/2m
+print entry_sub_ma gain_at_2ma
+let venb_off = v(vin)
+alter venb = $&venb_off
+op
+let idle_main_ua = -i(v.xpass.vmain)*1e6
+print idle_main_ua
+.endc
+.end

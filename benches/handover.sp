@@ -1,0 +1,26 @@
+Regulator mode handover on a slow load ramp, 0 to 20 mA and back
+.include cir/ldo.sp
+.include benches/fixture.sp
+.param vdd=1.8 cload=100p
+
+vin VIN 0 dc {vdd}
+xenv VIN VREF IBIAS MODE 0 bench_env
+xldo VIN 0 VOUT VSNS VREF IBIAS 0 0 MODE ldo
+vsense VSNS VOUT dc 0
+cload VOUT 0 {cload}
+
+* LOAD
+vload VOUT load dc 0
+xload load reference 0 load_sink
+vlref drive reference dc 0
+* The reference idles at 0.2 uA (2 uA of load), so the mirror's gate is charged before the ramp.
+* From zero the mirror would wait 0.4 us for its gate and then step the load by 0.1 mA.
+iload 0 drive pwl(0 0.2u 20u 0.2u 120u 2m 220u 0.2u)
+
+.control
+set filetype=ascii
+save v(vout) v(mode) v(vin) i(vlref)
+tran 10n 230u 0 20n
+write handover.raw v(vout) v(mode) v(vin) i(vlref)
+.endc
+.end

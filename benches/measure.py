@@ -1,0 +1,425 @@
+#!/usr/bin/env python3
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+RATIO_TOLERANCE = 0.02  # a point's load may miss its target by 2% (plus 1 uA)
+MODE_HIGH = 0.9  # MODE as a share of VIN: above is two-stage mode, below MODE_LOW is FVF mode
+MODE_LOW = 0.1
+SETTLE_BAND = 12e-3
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ASCII RAW FILES
+
+def read_raw(path):
+    """One plot of an ngspice ASCII raw file, as {vector name: array}, scale first."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name} is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    header, row = {}, 0
+    while row < len(lines) and lines[row] != "Variables:":
+        key, _, value = lines[row].partition(":")
+        header[key.strip()] = value.strip()
+        row += 1
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+        complex_data = header["Flags"].split()[0] == "complex"
+    except (KeyError, ValueError, IndexError):
+        raise MeasureError(f"{path.name} has no valid raw-file header") from None
+    names = []
+    for line in lines[row + 1:row + 1 + count]:
+        words = line.split()
+        if len(words) < 3 or words[0] != str(len(names)):
+            raise MeasureError(f"{path.name} has a garbled variable list")
+        names.append(words[1].lower())
+    row += 1 + count
+    if len(names) != count or row >= len(lines) or lines[row] != "Values:":
+        raise MeasureError(f"{path.name} has a garbled variable list")
+    words = " ".join(lines[row + 1:]).split()
+    if len(words) != points * (count + 1) or points == 0:
+        raise MeasureError(f"{path.name} holds {len(words)} words, not {points} points of {count} vectors")
+    table = np.array(words, dtype=object).reshape(points, count + 1)
+    if any(table[index, 0] != str(index) for index in range(points)):
+        raise MeasureError(f"{path.name} has its points out of order")
+    try:
+        if complex_data:
+            values = np.array([[complex(*map(float, word.split(","))) for word in line[1:]] for line in table])
+        else:
+            values = table[:, 1:].astype(float)
+    except (ValueError, TypeError):
+        raise MeasureError(f"{path.name} holds a value that is not a number") from None
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path.name} holds a value that is not finite")
+    vectors = {}
+    for index, name in enumerate(names):
+        vectors.setdefault(name, values[:, index])
+    return vectors
+
+
+def vector(plot, name, source=""):
+    if name not in plot:
+        raise MeasureError(f"{source or 'the plot'} has no vector {name}")
+    return plot[name]
+
+
+# WAVEFORM HELPERS
+
+def crossings(x, y, level, direction=0):
+    """x at each crossing of level by y, linearly interpolated; direction +1 rising, -1 falling, 0 both."""
+    x, y = np.asarray(x, float), np.asarray(y, float) - level
+    found = []
+    for index in range(len(y) - 1):
+        before, after = y[index], y[index + 1]
+        rising, falling = before < 0 <= after, before > 0 >= after
+        if (rising and direction >= 0) or (falling and direction <= 0):
+            share = before / (before - after)
+            found.append(x[index] + share * (x[index + 1] - x[index]))
+    return found
+
+
+def value_at(x, y, where):
+    """y interpolated at x = where, on a monotonic x."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if x[0] > x[-1]:
+        x, y = x[::-1], y[::-1]
+    if np.any(np.diff(x) < 0):
+        raise MeasureError("the scale is not monotonic")
+    if not x[0] <= where <= x[-1]:
+        raise MeasureError(f"{where:g} lies outside {x[0]:g} to {x[-1]:g}")
+    return float(np.interp(where, x, y))
+
+
+def window(t, y, start, stop):
+    """Samples with start <= t <= stop, with both ends interpolated in."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} lies outside the record {t[0]:g} to {t[-1]:g}")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    return times, np.interp(times, t, y)
+
+
+def average(t, y, start, stop):
+    times, values = window(t, y, start, stop)
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+# TRANSIENT FIGURES
+
+def undershoot(t, v, edge, before=1e-6):
+    """Largest drop of v below its mean over the time before the edge."""
+    level = average(t, v, edge - before, edge)
+    _, after = window(t, v, edge, t[-1])
+    return level - float(np.min(after))
+
+
+def overshoot(t, v, edge, final=1e-6):
+    """Largest rise of v after the edge above its final value (the mean of the last stretch)."""
+    level = average(t, v, t[-1] - final, t[-1])
+    _, after = window(t, v, edge, t[-1])
+    return float(np.max(after)) - level
+
+
+def settling_time(t, v, start, band=SETTLE_BAND, final=1e-6):
+    """Time from start until v stays within band of its final value; zero if it never leaves the band."""
+    level = average(t, v, t[-1] - final, t[-1])
+    _, tail = window(t, v, t[-1] - final, t[-1])
+    if np.max(np.abs(tail - level)) > band:
+        raise MeasureError("the record ends before v settles")
+    times, values = window(t, v, start, t[-1])
+    outside = np.abs(values - level) > band
+    if not outside.any():
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    exits = crossings(times[last:last + 2], np.abs(values[last:last + 2] - level), band, -1)
+    return exits[0] - start
+
+
+def transitions(t, mode, supply, hysteresis=0.05):
+    """Times at which MODE crosses half the supply. A crossing counts once MODE goes on past
+    half the supply by the hysteresis (a share of the supply), so that noise is not counted."""
+    share = np.asarray(mode, float) / np.maximum(np.asarray(supply, float), 1e-3) - 0.5
+    state, candidate, found = share[0] > 0, None, []
+    for index in range(1, len(share)):
+        before, after = share[index - 1], share[index]
+        if (before <= 0 < after) or (before > 0 >= after):
+            crossing = t[index - 1] + before / (before - after) * (t[index] - t[index - 1])
+            candidate = crossing if (after > 0) != state else None
+        if (not state and after > hysteresis) or (state and after < -hysteresis):
+            found.append(t[index] if candidate is None else candidate)
+            state, candidate = not state, None
+    return found
+
+
+def first_change(t, y):
+    """The time at which y first leaves its starting value (the start of a source's edge)."""
+    y = np.asarray(y, float)
+    moved = np.nonzero(np.abs(y - y[0]) > 1e-6 * max(np.ptp(y), 1e-12))[0]
+    if not len(moved) or np.ptp(y) == 0:
+        raise MeasureError("the source never moves")
+    return float(t[moved[0] - 1])
+
+
+def last_change(t, y):
+    """The time from which y stays at its final value (the end of a source's last edge)."""
+    y = np.asarray(y, float)
+    moved = np.nonzero(np.abs(y - y[-1]) > 1e-6 * max(np.ptp(y), 1e-12))[0]
+    if not len(moved) or np.ptp(y) == 0:
+        raise MeasureError("the source never moves")
+    return float(t[moved[-1] + 1])
+
+
+def mode_level(mode, supply):
+    """1 for two-stage mode, 0 for FVF mode, None where MODE is at neither level."""
+    share = float(mode) / max(float(supply), 1e-3)
+    return 1 if share > MODE_HIGH else 0 if share < MODE_LOW else None
+
+
+# DC FIGURES
+
+def trip_current(load, mode, supply, rising):
+    """Load current at the first change of MODE along a sweep, rising (FVF to two-stage) or falling."""
+    found = crossings(load, np.asarray(mode, float) / np.asarray(supply, float), 0.5, 1 if rising else -1)
+    if not found:
+        raise MeasureError(f"MODE never {'rises' if rising else 'falls'} in the sweep")
+    return found[0]
+
+
+def within_load(load, values, top):
+    """values at the sweep points with a load from 0 to top, with top itself interpolated in."""
+    load, values = np.asarray(load, float), np.asarray(values, float)
+    inside = list(values[load <= top])
+    return np.array(inside + [value_at(load, values, top)])
+
+
+# SMALL-SIGNAL FIGURES
+
+def tian_loop_gain(voltage_run, current_run):
+    """Loop gain from the two runs of a Tian probe, each a pair (v, i) of complex arrays.
+
+    v is taken at the probe's positive node, where the current is injected, and i is the current through
+    the probe's voltage source from its positive node. The first run injects 1 V, the second 1 A.
+    """
+    a, b = voltage_run
+    c, d = current_run
+    x = 2 * (b * c - a * d) + a + d
+    return -1 / (1 - 1 / x)
+
+
+def phase_margin(freq, gain):
+    """Lowest phase margin in degrees over the unity crossings of the loop gain, falling through unity.
+
+    The phase is unwrapped from the lowest frequency, where it must lie within 90 degrees of zero.
+    A loop opened at VSNS can have a pair of open-loop poles in the right half-plane (the amplifier
+    input and the Miller capacitor share that node), which lifts the phase by 360 degrees and adds
+    the encirclements that keep the closed loop stable. So the margin is 180 degrees plus the phase,
+    folded into -180 to 180: positive where the closed loop is stable, negative where it is not.
+    """
+    freq, gain = np.asarray(freq, float), np.asarray(gain, complex)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"the loop gain has a phase of {phase[0]:.0f} deg at {freq[0]:g} Hz: the loop is not negative feedback")
+    magnitude = np.log10(np.abs(gain))
+    if magnitude[-1] >= 0:
+        raise MeasureError("the loop gain is above unity at the highest frequency")
+    margins = []
+    for index in range(len(freq) - 1):
+        if magnitude[index] >= 0 > magnitude[index + 1]:
+            share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+            crossing = phase[index] + share * (phase[index + 1] - phase[index])
+            margins.append((360 + crossing) % 360 - 180 if crossing > 0 else 180 + crossing)
+    if not margins:
+        raise MeasureError("the loop gain never falls through unity")
+    return min(margins)
+
+
+def gain_db_at(freq, ratio, where):
+    """20 log10 |ratio| at one frequency, interpolated in dB over log frequency."""
+    return value_at(np.log10(np.asarray(freq, float)), 20 * np.log10(np.abs(ratio)), math.log10(where))
+
+
+def loop_margin(folder, stem):
+    """Phase margin from the files STEM_v.raw and STEM_i.raw written for a Tian probe."""
+    runs = []
+    for kind in ("v", "i"):
+        name = f"{stem}_{kind}.raw"
+        plot = read_raw(Path(folder) / name)
+        freq, v, i = (plot[key] for key in list(plot)[:3])
+        if list(plot)[0] != "frequency":
+            raise MeasureError(f"{name} is not an AC plot")
+        runs.append((freq, v, i))
+    if not np.allclose(runs[0][0].real, runs[1][0].real):
+        raise MeasureError(f"{stem}: the two runs have different frequencies")
+    return phase_margin(runs[0][0].real, tian_loop_gain(runs[0][1:], runs[1][1:]))
+
+
+# BENCHES
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def load_matches(load, target):
+    return abs(load - target) <= RATIO_TOLERANCE * target + 1e-6
+
+
+def stab(folder):
+    up, down = (read_raw(Path(folder) / f"stab_{name}.raw") for name in ("up", "down"))
+    i_up = trip_current(vector(up, "i(vload)"), vector(up, "v(mode)"), vector(up, "v(vin)"), True)
+    i_dn = trip_current(vector(down, "i(vload)"), vector(down, "v(mode)"), vector(down, "v(vin)"), False)
+    figure("i_up_ma", i_up * 1e3)
+    figure("i_dn_ma", i_dn * 1e3)
+
+    # name, target load, FORCE_2ST, FORCE_FVF, mode (None: natural)
+    points = [("pm_0ma_deg", 0, 0, 0, None), ("pm_100ua_deg", 100e-6, 0, 0, None), ("pm_1ma_deg", 1e-3, 0, 0, None),
+              ("pm_20ma_deg", 20e-3, 0, 0, None), ("pm_below_fvf_deg", 0.9 * i_dn, 0, 0, 0),
+              ("pm_below_2st_deg", 0.9 * i_dn, 1, 0, 1), ("pm_above_fvf_deg", 1.1 * i_up, 0, 1, 0),
+              ("pm_above_2st_deg", 1.1 * i_up, 0, 0, 1), ("pm_0ma_2st_deg", 0, 1, 0, 1)]
+    sweep = np.geomspace(0.9 * i_dn, 20e-3, 10)
+    points += [("sweep", load, 1, 0, 1) for load in sweep]
+    sweep_margins = []
+    for index, (name, target, force_2st, force_fvf, wanted) in enumerate(points):
+        op = read_raw(Path(folder) / f"stab_op_{index}.raw")
+        load, mode, supply = (float(vector(op, key, f"stab_op_{index}.raw")[0]) for key in ("i(vload)", "v(mode)", "v(vin)"))
+        forces = (float(vector(op, "force_2st")[0]), float(vector(op, "force_fvf")[0]))
+        if forces != (force_2st, force_fvf):
+            raise MeasureError(f"point {index} ({name}) ran with the force inputs {forces}, not {(force_2st, force_fvf)}")
+        if wanted is None:
+            wanted = 0 if target < i_dn else 1 if target > i_up else mode_level(mode, supply)
+        margin = loop_margin(folder, f"stab_{index}")
+        good = mode_level(mode, supply) == wanted and wanted is not None and load_matches(load, target)
+        print(f"point {index} {name}: load {load * 1e3:.4f} mA, target {target * 1e3:.4f} mA, "
+              f"MODE {mode:.3f} V, margin {margin:.2f} deg{'' if good else ', not in the intended state, so not taken'}")
+        if not good:
+            continue
+        if name == "sweep":
+            sweep_margins.append(margin)
+        else:
+            figure(name, margin)
+    if len(sweep_margins) == len(sweep):
+        figure("pm_2st_min_deg", min(sweep_margins))
+
+
+def stab_replica(folder):
+    for index, wanted in enumerate((0, 1)):
+        op = read_raw(Path(folder) / f"replica_op_{index}.raw")
+        level = mode_level(vector(op, "v(mode)")[0], vector(op, "v(vin)")[0])
+        margin = loop_margin(folder, f"replica_{index}")
+        print(f"replica point {index}: MODE level {level}, margin {margin:.2f} deg")
+        if level == wanted:
+            figure("pm_deg", margin)
+
+
+def steps(folder, name, main_trip):
+    plot = read_raw(Path(folder) / f"{name}.raw")
+    t, vout = vector(plot, "time"), vector(plot, "v(vout)")
+    edge = first_change(t, vector(plot, "i(vlref)"))
+    if name == "step_down":
+        figure("overshoot_mv", overshoot(t, vout, edge) * 1e3)
+        figure("settle_us", settling_time(t, vout, edge) * 1e6)
+        return
+    figure("undershoot_mv", undershoot(t, vout, edge) * 1e3)
+    if main_trip:
+        mode = [time for time in transitions(t, vector(plot, "v(mode)"), vector(plot, "v(vin)")) if time >= edge]
+        main = crossings(t, np.abs(vector(plot, "i(v.xldo.xpass.vmain)")), 1e-3, 1)
+        main = [time for time in main if time >= edge]
+        if not mode or not main:
+            raise MeasureError("MODE never rose, or M_MAIN never reached 1 mA, after the edge")
+        figure("trip_to_main_ns", (main[0] - mode[0]) * 1e9)
+
+
+def dc(folder):
+    sweeps = [read_raw(Path(folder) / f"dc_{name}.raw") for name in ("up", "down")]
+    load = [vector(plot, "i(vload)") for plot in sweeps]
+    vout = [vector(plot, "v(vout)") for plot in sweeps]
+    inside = np.concatenate([within_load(current, voltage, 20e-3) for current, voltage in zip(load, vout)])
+    figure("vout_min_v", inside.min())
+    figure("vout_max_v", inside.max())
+    lightest = int(np.argmin(load[0]))
+    if load[0][lightest] > 1e-6:
+        raise MeasureError("the rising sweep never reaches zero load")
+    full = value_at(load[0], vout[0], 20e-3)
+    figure("load_reg_mv_per_ma", abs(full - vout[0][lightest]) * 1e3 / 20)
+    headroom = vector(sweeps[0], "v(xldo.x)") - vector(sweeps[0], "v(xldo.xfvf.fold)")
+    figure("x_headroom_v", value_at(load[0], headroom, 20e-3))
+
+
+def psr(folder):
+    op = read_raw(Path(folder) / "psr_op.raw")
+    load = float(vector(op, "i(vload)")[0])
+    plot = read_raw(Path(folder) / "psr.raw")
+    ratio = vector(plot, "v(vin)") / vector(plot, "v(vout)")
+    print(f"load {load * 1e3:.4f} mA")
+    if load_matches(load, 10e-3):
+        figure("psr_100k_db", gain_db_at(vector(plot, "frequency").real, ratio, 100e3))
+
+
+def iq(folder):
+    plot = read_raw(Path(folder) / "iq.raw")
+    t = vector(plot, "time")
+    start, stop = t[-1] - 10e-6, t[-1]
+    figure("iq_ua", -average(t, vector(plot, "i(vin)"), start, stop) * 1e6)
+    figure("main_idle_ua", average(t, np.abs(vector(plot, "i(v.xldo.xpass.vmain)")), start, stop) * 1e6)
+
+
+def handover(folder):
+    plot = read_raw(Path(folder) / "handover.raw")
+    t, vout, supply = vector(plot, "time"), vector(plot, "v(vout)"), vector(plot, "v(vin)")
+    reference = vector(plot, "i(vlref)")
+    _, ramp = window(t, vout, first_change(t, reference), last_change(t, reference))
+    figure("vout_dev_mv", float(np.max(np.abs(ramp - 1.2))) * 1e3)
+    figure("switches", len(transitions(t, vector(plot, "v(mode)"), supply)))
+    level = mode_level(vector(plot, "v(mode)")[-1], supply[-1])
+    if level is None:
+        raise MeasureError("MODE ends at neither level")
+    figure("mode_end", level)
+
+
+def startup(folder):
+    for index in range(2):
+        plot = read_raw(Path(folder) / f"startup_{index}.raw")
+        t, vout, supply = vector(plot, "time"), vector(plot, "v(vout)"), vector(plot, "v(vin)")
+        ready = last_change(t, supply)
+        final = average(t, vout, t[-1] - 1e-6, t[-1])
+        figure("load_ma", average(t, vector(plot, "i(vload)"), t[-1] - 1e-6, t[-1]) * 1e3)
+        figure("settle_us", settling_time(t, vout, ready) * 1e6)
+        figure("peak_mv", (float(np.max(vout)) - final) * 1e3)
+
+
+BENCHES = {
+    "stab": stab,
+    "stab_replica": stab_replica,
+    "step_up": lambda folder: steps(folder, "step_up", True),
+    "step_up_fast": lambda folder: steps(folder, "step_up_fast", False),
+    "step_down": lambda folder: steps(folder, "step_down", False),
+    "dc": dc,
+    "psr": psr,
+    "iq": iq,
+    "handover": handover,
+    "startup": startup,
+}
+
+
+def main(arguments):
+    if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
+        print(f"usage: measure.py {{{','.join(BENCHES)}}} [folder]", file=sys.stderr)
+        return 2
+    folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        BENCHES[arguments[0]](folder)
+    except MeasureError as error:
+        print(f"measure.py {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

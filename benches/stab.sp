@@ -1,0 +1,97 @@
+Regulator loop stability, Tian probe between VOUT and VSNS
+.include cir/ldo.sp
+.include benches/fixture.sp
+.param vdd=1.8 cload=100p
+
+vin VIN 0 dc {vdd}
+xenv VIN VREF IBIAS MODE 0 bench_env
+xldo VIN 0 VOUT VSNS VREF IBIAS FORCE_2ST FORCE_FVF MODE ldo
+vforce2st FORCE_2ST 0 dc 0
+vforcefvf FORCE_FVF 0 dc 0
+cload VOUT 0 {cload}
+
+* TIAN PROBE
+vprobe VSNS VOUT dc 0 ac 0
+iprobe 0 VSNS dc 0 ac 0
+
+* LOAD
+vload VOUT load dc 0
+xload load reference 0 load_sink
+iload 0 reference dc 0
+
+.control
+set filetype=ascii
+
+* Working vectors live in the constants plot, which every later analysis can read and update.
+let ratio = 10
+let ref = 0
+let target = 0
+let half = 0
+let trip_rise = 0
+let trip_fall = 0
+let k = 0
+let step = 0
+compose forces_2st values 0 0 0 0 0 1 0 0 1 1 1 1 1 1 1 1 1 1 1
+compose forces_fvf values 0 0 0 0 0 0 1 0 0 0 0 0 0 0 0 0 0 0 0
+compose targets values 0 100u 1m 20m 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+
+* TRIP CURRENTS
+save i(vload) v(mode) v(vin)
+dc iload 0 200u 100n
+write stab_up.raw i(vload) v(mode) v(vin)
+let half = v(vin)[0]/2
+meas dc rise_load find i(vload) when v(mode)=$&half rise=1
+let trip_rise = rise_load
+dc iload 200u 0 -100n
+write stab_down.raw i(vload) v(mode) v(vin)
+meas dc fall_load find i(vload) when v(mode)=$&half fall=1
+let trip_fall = fall_load
+
+* LOADS BY THE TRIPS
+let targets[4] = 0.9*trip_fall
+let targets[5] = 0.9*trip_fall
+let targets[6] = 1.1*trip_rise
+let targets[7] = 1.1*trip_rise
+let step = 0
+while step < 10
+  let targets[9 + step] = 0.9*trip_fall*exp(ln(20m/(0.9*trip_fall))*step/9)
+  let step = step + 1
+end
+
+* LOOP GAIN AT EACH POINT
+save i(vload) v(mode) v(vin) v(vsns) i(vprobe)
+while k < length(targets)
+  let target = targets[k]
+  let level = forces_2st[k]*1.2
+  alter vforce2st dc = $&level
+  let level = forces_fvf[k]*1.2
+  alter vforcefvf dc = $&level
+
+  * The mirror's ratio is corrected twice from the operating point, so the load lands on its target.
+  let ref = target/ratio
+  let step = 0
+  while step < 3
+    alter iload dc = $&ref
+    op
+    if target > 0
+      let ref = ref*target/i(vload)
+    end
+    let step = step + 1
+  end
+  let force_2st = forces_2st[k]
+  let force_fvf = forces_fvf[k]
+  set point = "$&k"
+  write stab_op_{$point}.raw i(vload) v(mode) v(vin) force_2st force_fvf
+
+  alter iprobe acmag = 0
+  alter vprobe acmag = 1
+  ac dec 20 10 1g
+  write stab_{$point}_v.raw v(vsns) i(vprobe)
+  alter vprobe acmag = 0
+  alter iprobe acmag = 1
+  ac dec 20 10 1g
+  write stab_{$point}_i.raw v(vsns) i(vprobe)
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,24 @@
+Regulator load step from 0 to 20 mA with a 200 ns edge
+.include cir/ldo.sp
+.include benches/fixture.sp
+.param vdd=1.8 cload=100p
+
+vin VIN 0 dc {vdd}
+xenv VIN VREF IBIAS MODE 0 bench_env
+xldo VIN 0 VOUT VSNS VREF IBIAS 0 0 MODE ldo
+vsense VSNS VOUT dc 0
+cload VOUT 0 {cload}
+
+* LOAD
+vload VOUT load dc 0
+xload load reference 0 load_sink
+vlref drive reference dc 0
+iload 0 drive pwl(0 0 10u 0 10.2u 2m)
+
+.control
+set filetype=ascii
+save v(vout) v(vin) i(vlref)
+tran 1n 25u 0 2n
+write step_up_fast.raw v(vout) v(vin) i(vlref)
+.endc
+.end

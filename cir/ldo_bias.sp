@@ -1,0 +1,29 @@
+* 2 uA in at IBIAS, 6 uA from VIN, 25 uA bleed on VOUT
+* nbias and pbias are the gates of 1 uA units (HV NMOS w=2u l=2u, HV PMOS w=4u l=2u)
+.subckt ldo_bias VIN GND IBIAS VOUT nbias pbias vcasn
+
+* INPUT DIODE
+xmin IBIAS IBIAS GND GND sg13_hv_nmos w=4u l=2u ng=2 as=1.02p ad=0.68p ps=6.04u pd=4.68u $ two units take the 2 uA input
+
+* PMOS GATE
+xmps pbias IBIAS GND GND sg13_hv_nmos w=4u l=2u ng=2 as=1.02p ad=0.68p ps=6.04u pd=4.68u $ two units, 2 uA
+xmpd pbias pbias VIN VIN sg13_hv_pmos w=8u l=2u ng=2 as=2.04p ad=1.36p ps=10.04u pd=8.68u $ two PMOS units as the diode
+
+* NMOS GATE
+xmns nbias pbias VIN VIN sg13_hv_pmos w=8u l=2u ng=2 as=2.04p ad=1.36p ps=10.04u pd=8.68u $ two units, 2 uA
+xmnd nbias nbias GND GND sg13_hv_nmos w=4u l=2u ng=2 as=1.02p ad=0.68p ps=6.04u pd=4.68u $ nbias is buffered from the pin's noise and 50 Mohm
+
+* CASCODE GATE
+xmcs vcasn pbias VIN VIN sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit, 1 uA
+xmca vcasn vcasn scas GND sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit copy of the sink
+xmcb scas vcasn GND GND sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long triode foot lifts vcasn about 0.15 V above a diode
+
+* BLEED
+xmbl VOUT nbias GND GND sg13_hv_nmos w=50u l=2u ng=25 as=8.8p ad=8.5p ps=58u pd=54u $ 25 units, so M_SUB carries 35 uA at zero load and the loop stays fast there
+
+* WIRE LOADS
+cw1 nbias GND 10f
+cw2 pbias GND 10f
+cw3 vcasn GND 5f
+cw4 scas GND 2f
+.ends ldo_bias

@@ -1,0 +1,69 @@
+* folded FVF control stage with replica bias, VIN 1.5 to 2.0 V
+* I_C 10 uA (about 18 uA in two-stage mode), fold 30 uA, x load 20 uA, replica 7.5 uA, replica amplifier 2 uA
+* replica loop crossing near 20 kHz; gm_c / C_M near 1.5 MHz in FVF mode and twice that in two-stage mode
+.subckt ldo_fvf VIN GND VSNS VREF x en nbias pbias vcasn
+
+* CONTROL PAIR
+xmc1a fold vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ four units carry I_C = 10 uA at gm/I near 6, so x slews at I_C / C_M against a smaller C_M
+xmc1b fold vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xmc1c fold vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xmc1d fold vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xmc2 foldr vctrl vrep vrep sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ one unit at I_C / 4, same density
+
+* FOLD
+xmfa fold nbias GND GND sg13_hv_nmos w=60u l=2u ng=30 as=10.5p ad=10.2p ps=70u pd=66u $ 30 units, I_FA = 30 uA
+xmfr foldr nbias GND GND sg13_hv_nmos w=15u l=2u ng=8 as=2.9p ad=2.6p ps=19.5u pd=17u $ 7.5 units, quarter of the fold sink
+xmf x vcasn fold GND sg13_hv_nmos w=20u l=0.45u ng=2 as=5.1p ad=3.4p ps=26.7u pd=21.7u $ cascode, wide to keep fold low at 20 uA
+xmfrc xr vcasn foldr GND sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u $ quarter copy
+
+* X LOAD AND REPLICA SOURCE
+xmxl x pbias VIN VIN sg13_hv_pmos w=80u l=2u ng=20 as=14p ad=13.6p ps=88u pd=84u $ 20 units, I_F = 20 uA, so I_C = I_FA - I_F
+xmxr xr pbias VIN VIN sg13_hv_pmos w=20u l=2u ng=5 as=4.1p ad=3.4p ps=24.8u pd=21.4u $ 5 units, I_F / 4
+
+* REPLICA PASS
+xmsr vrep xr VIN VIN sg13_hv_pmos w=20u l=0.4u ng=2 as=5.1p ad=3.4p ps=26.7u pd=21.7u $ closes a quarter-scale FVF, so Mc2 carries exactly the fold difference as Mc1 does
+xcr xr vrep cap_cmim w=20u l=20u $ 0.6 pF, so the replica FVF follows vctrl up to a few MHz
+
+* MILLER CAPACITOR
+xcm x VSNS cap_cmim w=69u l=69u $ about 7.1 pF, zeta near 0.6 at 100 pF and the 35 uA of zero load
+
+* TWO-STAGE UNITS
+xmc1e1 fold2 vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ four more units double gm_c at the same density, so vctrl stays put
+xmc1e2 fold2 vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xmc1e3 fold2 vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xmc1e4 fold2 vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xmsw2c fold en fold2 GND sg13_hv_nmos w=10u l=0.45u ng=2 as=2.6p ad=1.7p ps=15.3u pd=10.7u $ joins the units to the fold in two-stage mode
+xmfa2 sink2 nbias GND GND sg13_hv_nmos w=17u l=2u ng=9 as=3.2p ad=2.9p ps=22u pd=20u $ nine units, about the 8.3 uA that four units carry at the replica's density
+xmsw2s fold en sink2 GND sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u $ small drain switch, so little charge reaches the fold
+
+* REPLICA AMPLIFIER
+xma1 o1d VREF sa GND sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ long and narrow, so a large Vgs keeps the pair's drains clear at VIN = 1.5 V
+xma2 o1 vrep sb GND sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xrs sa sb GND rhigh w=1u l=588u $ 800 kohm between the sources degenerates the pair to about 2 uS with no drop in DC
+xmta sa nbias GND GND sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u $ half unit, 0.5 uA a side
+xmtb sb nbias GND GND sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xmal1 o1d o1d VIN VIN sg13_hv_pmos w=40u l=4u ng=4 as=7.5p ad=6.8p ps=48.4u pd=45.4u $ wide for a low Vsg at 0.5 uA, long against the drain-voltage offset
+xmal2 o1 o1d VIN VIN sg13_hv_pmos w=40u l=4u ng=4 as=7.5p ad=6.8p ps=48.4u pd=45.4u
+xco1 o1 GND cap_cmim w=74u l=74u $ 8 pF to ground puts the crossing near 20 kHz, so the replica loop does not pass its own supply ripple to vctrl at 100 kHz
+
+* LEVEL SHIFT
+xmsf VIN o1 vamp GND sg13_hv_nmos w=20u l=1u ng=2 as=5.1p ad=3.4p ps=26.7u pd=21.7u $ wide follower drops o1 by a small Vgs, so o1 stays below VIN - 0.15 V at 1.5 V
+xmsfb vamp nbias GND GND sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
+vprobe_rep vamp vctrl 0
+xcv vctrl GND cap_cmim w=73u l=73u $ 8 pF holds Mc1's gate against steps on VSNS and the units' switching
+
+* WIRE LOADS
+cwx x GND 20f
+cwf fold GND 10f
+cwfr foldr GND 5f
+cwvr vrep GND 5f
+cwf2 fold2 GND 5f
+cws2 sink2 GND 5f
+cwxr xr GND 5f
+cwsa sa GND 2f
+cwsb sb GND 2f
+cwo1 o1 GND 5f
+cwo1d o1d GND 5f
+cwva vamp GND 5f
+cwvc vctrl GND 10f
+.ends ldo_fvf

@@ -1,0 +1,161 @@
+Design review
+=============
+
+The regulator's plan was reviewed before any circuit was drawn. The circuit as built departs from it where the note Design as built says so, and the fixes below name the plan's values. Each finding was shown with a concrete failing case, worked by hand or in a small behavioural integration at the worst corner, and the plan was then fixed. No limit was eased.
+
+Severity is high where a binding row or the function fails, medium where a row is at risk, and low otherwise. Figures are named as the benches print them (bench: figure). Where the covering figure can only come from a later layout or corner run, the open item that tracks it in ``signoff/pending`` is named.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * -
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - The stability rows need FVF mode at 1.1 I_up and two-stage mode at 0.9 I_dn, where the comparator has only one DC state. A ``.nodeset`` only seeds Newton, so the AC run would measure the other mode, or a transient operating point, with no error.
+     - high
+     - Force inputs FORCE_2ST and FORCE_FVF on ldo_modecmp, brought out as top-level pins and tied to GND in use. The stab bench finds the trips with both low and prints a figure only when MODE reads the intended level.
+     - stab: pm_above_fvf_deg and pm_below_2st_deg at 20 and 100 pF, each behind its MODE check
+   * - R2
+     - A 1 uA keeper times N = 50 to 100 idles M_MAIN at 50 to 100 uA, above the 35 uA that the output can sink at zero load. M_SUB cuts off and VOUT rises toward VIN. Even an idle of half the zero-load current drops r to about 4.3 and the margin to about 44 deg at 100 pF.
+     - high
+     - Main idle at most 10% of I_C + I_bleed at every corner with mismatch, from a keeper of tens of nA. r is taken from M_SUB's own current, with C_M about 22 pF.
+     - dc: vout_max_v at 0 mA and fast_hot (row vout_high); stab: pm_0ma_deg at 100 pF; iq: main idle current (printed)
+   * - R3
+     - At a fixed x, switching in the main path multiplies the pass current by 1 + N m / K within tens of ns. VOUT rises 60 to 180 mV while M_SUB is cut back, and dips 30 to 140 mV when the main path drops out on a falling load. The function rows allow 40 mV.
+     - high
+     - An offset current I_off at mg, so M_MAIN conducts only once m I_M2 exceeds it and enters and leaves from zero current. A current-limited enable ramp is the fallback.
+     - handover: vout_dev_mv and switches at tt (rows function_tt and function_switches_tt)
+   * - R4
+     - With a unity-gain mirror M_SUB must carry 3.3 to 10 mA of 20 mA. At slow_cold and 1.5 V, x bottoms out near 0.35 V and a 0.3 to 0.5 mm M_SUB gives only 2 to 5 mA, so x pins, the gain collapses and VOUT falls to 0.64 to 1.10 V.
+     - high
+     - Mirror gain m of 4 to 6 with N m / K of at least 8, which leaves M_SUB 2.2 to 2.5 mA. M_SUB is sized for that share with a factor of two.
+     - dc at slow_cold: vout_min_v (row vout_low) and load_reg_mv_per_ma; x's distance from its floor at 20 mA (printed)
+   * - R5
+     - Until M_MAIN conducts, C_M holds x to VOUT, so VOUT dips by the whole rise in M_SUB's Vsg. With a trip at 0.5 to 1 mA and 70 ns to conduction that is 330 to 430 mV at tt and up to 485 mV at fast_hot.
+     - high
+     - I_up of 0.2 to 0.3 mA, at most 20 ns from the trip to M_MAIN conducting, and a two-stage unity-gain frequency near 7 MHz. At fast_hot the budget is at most 120 mV for the FVF dip and 100 mV for tracking.
+     - step_up: undershoot_mv at every corner, with the trip-to-conduction time (printed). The extracted figure waits for layout_core.
+   * - R6
+     - The 20 to 0 mA step overshoots 335 to 690 mV. With mg pulled up by Mpd alone, M_MAIN delivers 28 pC while it turns off (285 mV on 100 pF at N = 100), and x rises against VOUT only at I_F / C_M.
+     - high
+     - I_off of 20 to 40 uA turns M_MAIN off within 50 ns. I_F of 20 uA moves x at about 1 V/us. M_SUB's full-load share stays near 2 mA (R4).
+     - step_down: overshoot_mv and settle_us at every corner. The extracted figures wait for layout_core.
+   * - R7
+     - With M2 at M_SUB / K and a unity-gain mirror, stage 2 sinks only I_up / K (10 to 50 uA) at the trip, so the 4.8 pC swing of mg takes 100 to 480 ns instead of 40 ns.
+     - high
+     - The mirror gain m of R4, so that stage 2 sinks at least 120 uA once x falls.
+     - step_up: trip-to-conduction time (printed) and undershoot_mv
+   * - R8
+     - The quiescent budget left out the copy of the fold that sets Mc2's drain to Mc1's level. With it the total is about 71 uA.
+     - medium
+     - The replica leg and its fold copy run at a quarter of Mc1's size and current, at the same density. The budget is now 60 uA.
+     - iq: iq_ua at tt and 1.8 V (row iq)
+   * - R9
+     - At Ks = 1000, Ms_sub would be 0.3 to 0.5 um wide with a current sigma of 8 to 16%. A 1 mA trip moves to 1.8 mA at 3 sigma, and the margin against chatter at the handover is about 5% of a 50% band.
+     - medium
+     - Ks about 100 (Ms_sub 3 to 5 um, Ms_main about 25 um), and a hysteresis band of at least twice the 3 sigma skew between the two sense ratios.
+     - handover: switches; stab trip currents over 30 mismatch samples (``make mismatch-trips``), run and recorded outside CI
+   * - R10
+     - With M_SUB at 12.5 uA, r falls to 4.2 to 4.5, zeta to 0.43 and the margin to 47 deg before extraction. Restoring zeta 0.6 at that r would need 34 pF of C_M (23,000 um2 of MIM).
+     - medium
+     - Folded into R2. With the main idle at most 10%, C_M of about 22 pF is enough, and its MIM area is budgeted over the blocks.
+     - stab: pm_0ma_deg at 100 pF at every corner. The extracted figure waits for layout_core.
+   * - R11
+     - One name stood for both the replica source node and the sense device on mg, so one label in a hand-written deck would short them.
+     - low
+     - The replica node is vrep and the sense devices are Ms_sub and Ms_main.
+     - No test needed.
+   * - R12
+     - The dc bench's 90 mismatch runs as transients would take about 180 CPU-minutes alone.
+     - low
+     - dc is a ``.dc`` sweep of the load up and back down, which keeps the whole run near 100 CPU-minutes.
+     - The CI wall time, printed at the end of ``.ci/run``
+
+Second reading
+--------------
+
+A second reading of the fixed plan found four more cases. Each was checked with the shortest run that shows it, on the circuit as built. Figures are from ``signoff sim`` of the named bench on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * -
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - S1
+     - Near 1 mA in two-stage mode, with N m / K of 8 or more, the path through mg lags by up to 53 degrees and the loop loses margin between the load points that the stability rows sample.
+     - high
+     - Held for the plan. A scratch run with N m / K of 6.7 and N = 20 read 40 to 44 degrees from 0.1 to 1 mA. Fixed with N m / K = 4 and N = 10, which doubles Mpd's share of the main current. pm_2st_min_deg reads 45.6 and 49.0 degrees at tt (20 and 100 pF) and 48.0 and 51.0 at slow_cold. At fast_hot with 20 pF it reads 44.2 degrees and stays open in signoff/pending.
+     - stab: pm_2st_min_deg, the lowest two-stage margin over ten loads from 0.9 I_dn to 20 mA (own row pm_2st_min)
+   * - S2
+     - The regulator is never drawn as a top level, so the wiring between the blocks (x, mg, VIN and VOUT at 20 mA, VSNS) is never checked or extracted.
+     - high
+     - Not built yet. The drawn top level, with its own DRC, LVS and every extracted row, is part of layout_rest in signoff/pending.
+     - Later: layout_rest
+   * - S3
+     - The pass current that the comparator senses includes the control current and the bleed. If the control current is raised in two-stage mode and a sense ratio reads high, two-stage mode can hold at zero load after a burst.
+     - medium
+     - Already handled by margin. The control current does rise in two-stage mode (about 8 to 17 uA), so the sensed current at zero load is about 42 uA against a falling trip of 0.13 to 0.19 mA. A sense ratio 40% high still reads 59 uA. handover ends in FVF mode at all three corners. The handover has not been run with mismatch samples.
+     - handover: mode_end and switches at every corner
+   * - S4
+     - FORCE_2ST can hold two-stage mode at zero load, where the doubled gm_c leaves too little damping.
+     - high
+     - Held. pm_0ma_2st_deg reads 25 to 32 degrees at 100 pF over the corners. Fixed by making both force inputs test only: the ports table says so, and the pre-enable use is withdrawn. The figure is still printed and has no row.
+     - stab: pm_0ma_2st_deg (printed)
+
+Review of the design as built
+-----------------------------
+
+The first circuit changed the plan (the note Design as built lists how), so the changed plan was reviewed again in the same way. Two reviewers who had no part in it read the specification, the plan, the first review and that note. They worked by hand and with small behavioural or kit-level decks of their own, and did not see the circuit. Each case was then checked against the schematic with ``signoff sim`` (or a scratch operating point where named).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * -
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - A1
+     - N m / K of 4 leaves M_SUB 4.4 to 7.5 mA of 20 mA. At slow_cold and 1.5 V, x would need 0.20 to 0.33 V, below the plan's floor, and a behavioural loop gave VOUT of 1.083 V at 20 mA.
+     - high
+     - Not held on the schematic. The stage-2 mirror was widened (see the note on M2 leaving saturation), and dc at slow_cold reads 1.191 V at 20 mA, 0.03 mV/mA and 0.13 V between x and its floor. The extracted figure waits for layout_core.
+     - dc at slow_cold: vout_min_v, load_reg_mv_per_ma and x_headroom_v (printed)
+   * - A2
+     - The nine-unit sink of the two-stage units does not follow I_FA - I_F over corners, so VOUT steps between modes by up to 10 mV against the 5 mV budget, and load regulation suffers at fast_hot.
+     - medium
+     - Held. Scratch operating points at 0.2 mA with each force input read steps of -2.0 mV at tt, +3.6 mV at slow_cold and -7.8 mV at fast_hot, and dc reads 0.531 mV/mA at fast_hot. Open in signoff/pending. Deriving the sink from a copy of Mc2 at vrep would track it and is not built.
+     - dc: load_reg_mv_per_ma at every corner (row load_regulation)
+   * - A3
+     - The DC budget at 3 sigma no longer closes. I_C is a difference of the fold sink and the x load, Mc1 runs at gm/I near 6, and the quarter-scale replica copies are small, so 1% of copy mismatch costs 4 to 6 mV. With the amplifier pair and its tails the sum reaches about 41 mV.
+     - high
+     - Held. dc at tt over 30 samples reads a mean less 3 sigma of 1.133 V and a mean plus 3 sigma of 1.255 V (sigma about 19 mV). Doubling W and L of the fold and x-load families moved the mode step to 1.45 mV/mA and was not kept. Open in signoff/pending.
+     - dc with 30 samples at each corner (rows vout_low and vout_high)
+   * - A4
+     - The late entry of the main path (at an M_SUB current of about 0.45 mA) costs 20 to 25 mV of undershoot, and a behavioural loop left about 26 mV of margin before extraction.
+     - medium
+     - Held. step_up reads 253 mV at tt, 233 mV at slow_cold and 274 mV at fast_hot. An entry at 0.1 mA read 243 mV at tt but broke the handover (60 mV kick). Open in signoff/pending.
+     - step_up: undershoot_mv and trip_to_main_ns at every corner
+   * - A5
+     - The handover's margin is set by the dip at the start of the ramp in FVF mode, about a / (w_u^2 C_L) = 24 mV for 0.2 mA/us.
+     - medium
+     - Held in part. handover reads 34.3 mV at tt, 32.8 mV at slow_cold and 37.8 mV at fast_hot against 40 mV, with exactly two switches. The bench does not report the ramp-start dip on its own.
+     - handover: vout_dev_mv and switches at every corner
+   * - A6
+     - Start-up waits for the 20 kHz replica loop. o1 slews at 1 uA into 8 pF, about 0.125 V/us, and then settles with an 8 us time constant.
+     - medium
+     - Held in part. startup reads 31 us at tt, 44 us at slow_cold and 19 us at fast_hot against 50 us, so slow_cold has 6 us of margin.
+     - startup: settle_us at every corner
+
+The reviewers also checked the zero-load case after a burst (the sensed current would have to read 64% high to hold two-stage mode), the supply rejection at 100 kHz (about 28 dB by hand), the quiescent current and the FVF margin at zero load, and could show no fault there.
