@@ -95,7 +95,7 @@ A second reading of the fixed plan found four more cases. Each was checked with 
    * - S1
      - Near 1 mA in two-stage mode, with N m / K of 8 or more, the path through mg lags by up to 53 degrees and the loop loses margin between the load points that the stability rows sample.
      - high
-     - Held for the plan. A scratch run with N m / K of 6.7 and N = 20 read 40 to 44 degrees from 0.1 to 1 mA. Fixed with N m / K = 4 and N = 10, which doubles Mpd's share of the main current. pm_2st_min_deg reads 45.6 and 49.0 degrees at tt (20 and 100 pF) and 48.0 and 51.0 at slow_cold. At fast_hot with 20 pF it reads 44.2 degrees and stays open in signoff/pending.
+     - Held for the plan. A scratch run with N m / K of 6.7 and N = 20 read 40 to 44 degrees from 0.1 to 1 mA. Fixed with N = 10, which doubles Mpd's share of the main current, and N m / K = 3.2. pm_2st_min_deg reads 49.3 and 51.3 degrees at tt (20 and 100 pF), 52.1 and 54.0 at slow_cold and 47.5 and 50.0 at fast_hot. With N m / K = 4 it had read 44.0 degrees at fast_hot with 20 pF.
      - stab: pm_2st_min_deg, the lowest two-stage margin over ten loads from 0.9 I_dn to 20 mA (own row pm_2st_min)
    * - S2
      - The regulator is never drawn as a top level, so the wiring between the blocks (x, mg, VIN and VOUT at 20 mA, VSNS) is never checked or extracted.
@@ -110,7 +110,7 @@ A second reading of the fixed plan found four more cases. Each was checked with 
    * - S4
      - FORCE_2ST can hold two-stage mode at zero load, where the doubled gm_c leaves too little damping.
      - high
-     - Held. pm_0ma_2st_deg reads 25 to 32 degrees at 100 pF over the corners. Fixed by making both force inputs test only: the ports table says so, and the pre-enable use is withdrawn. The figure is still printed and has no row.
+     - Held. pm_0ma_2st_deg reads 27 to 35 degrees at 100 pF over the corners. Fixed by making both force inputs test only: the ports table says so, and the pre-enable use is withdrawn. The figure is still printed and has no row.
      - stab: pm_0ma_2st_deg (printed)
 
 Review of the design as built
@@ -128,29 +128,29 @@ The first circuit changed the plan (the note Design as built lists how), so the 
      - Outcome
      - Covered by
    * - A1
-     - N m / K of 4 leaves M_SUB 4.4 to 7.5 mA of 20 mA. At slow_cold and 1.5 V, x would need 0.20 to 0.33 V, below the plan's floor, and a behavioural loop gave VOUT of 1.083 V at 20 mA.
+     - N m / K of 4 (3.2 as built) leaves M_SUB 4.4 to 7.5 mA of 20 mA. At slow_cold and 1.5 V, x would need 0.20 to 0.33 V, below the plan's floor, and a behavioural loop gave VOUT of 1.083 V at 20 mA.
      - high
-     - Not held on the schematic. The stage-2 mirror was widened (see the note on M2 leaving saturation), and dc at slow_cold reads 1.191 V at 20 mA, 0.03 mV/mA and 0.13 V between x and its floor. The extracted figure waits for layout_core.
+     - Not held on the schematic. The stage-2 mirror was widened (see the note on M2 leaving saturation), and dc at slow_cold reads 1.191 V at 20 mA, 0.008 mV/mA and 0.10 V between x and its floor. The extracted figure waits for layout_core.
      - dc at slow_cold: vout_min_v, load_reg_mv_per_ma and x_headroom_v (printed)
    * - A2
      - The nine-unit sink of the two-stage units does not follow I_FA - I_F over corners, so VOUT steps between modes by up to 10 mV against the 5 mV budget, and load regulation suffers at fast_hot.
      - medium
-     - Held. Scratch operating points at 0.2 mA with each force input read steps of -2.0 mV at tt, +3.6 mV at slow_cold and -7.8 mV at fast_hot, and dc reads 0.531 mV/mA at fast_hot. Open in signoff/pending. Deriving the sink from a copy of Mc2 at vrep would track it and is not built.
+     - Held. Scratch operating points at 0.2 mA with each force input read steps of -2.0 mV at tt, +3.6 mV at slow_cold and -7.8 mV at fast_hot, and dc reads 0.538 mV/mA at fast_hot. Open in signoff/pending. Deriving the sink from a copy of Mc2 at vrep would track it and is not built.
      - dc: load_reg_mv_per_ma at every corner (row load_regulation)
    * - A3
      - The DC budget at 3 sigma no longer closes. I_C is a difference of the fold sink and the x load, Mc1 runs at gm/I near 6, and the quarter-scale replica copies are small, so 1% of copy mismatch costs 4 to 6 mV. With the amplifier pair and its tails the sum reaches about 41 mV.
      - high
-     - Held. dc at tt over 30 samples reads a mean less 3 sigma of 1.133 V and a mean plus 3 sigma of 1.255 V (sigma about 19 mV). Doubling W and L of the fold and x-load families moved the mode step to 1.45 mV/mA and was not kept. Open in signoff/pending.
+     - Held. dc over 30 samples reads a mean less 3 sigma of 1.103 V and a mean plus 3 sigma of 1.280 V at slow_cold (sigma 29 mV), and 1.133 V and 1.255 V at tt. Doubling W and L of the fold and x-load families moved the mode step to 1.45 mV/mA and was not kept. Open in signoff/pending.
      - dc with 30 samples at each corner (rows vout_low and vout_high)
    * - A4
      - The late entry of the main path (at an M_SUB current of about 0.45 mA) costs 20 to 25 mV of undershoot, and a behavioural loop left about 26 mV of margin before extraction.
      - medium
-     - Held. step_up reads 253 mV at tt, 233 mV at slow_cold and 274 mV at fast_hot. An entry at 0.1 mA read 243 mV at tt but broke the handover (60 mV kick). Open in signoff/pending.
+     - Held. step_up reads 254 mV at tt, 236 mV at slow_cold and 276 mV at fast_hot. An entry at 0.1 mA read 243 mV at tt but broke the handover (60 mV kick). Open in signoff/pending.
      - step_up: undershoot_mv and trip_to_main_ns at every corner
    * - A5
      - The handover's margin is set by the dip at the start of the ramp in FVF mode, about a / (w_u^2 C_L) = 24 mV for 0.2 mA/us.
      - medium
-     - Held in part. handover reads 34.3 mV at tt, 32.8 mV at slow_cold and 37.8 mV at fast_hot against 40 mV, with exactly two switches. The bench does not report the ramp-start dip on its own.
+     - Held in part. handover reads 33.4 mV at tt, 33.8 mV at slow_cold and 39.3 mV at fast_hot against 40 mV, with exactly two switches. The bench does not report the ramp-start dip on its own.
      - handover: vout_dev_mv and switches at every corner
    * - A6
      - Start-up waits for the 20 kHz replica loop. o1 slews at 1 uA into 8 pF, about 0.125 V/us, and then settles with an 8 us time constant.

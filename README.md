@@ -34,7 +34,7 @@ The top level (cir/ldo.sp) only wires the five blocks. VSNS is joined to VOUT at
 - FVF mode. Mc1, a common-gate LV PMOS with its source at VSNS and its gate at vctrl, carries the control current. The fold Mf passes the rest of the fold current into x, which drives M_SUB. A quarter-scale replica FVF with its own slow amplifier sets vctrl so that VOUT follows VREF.
 - Two-stage mode. M2, a scaled copy of M_SUB with its gate on x, drives an NMOS mirror that pulls mg down against an offset current. M_MAIN therefore enters from zero current only above the rising trip and is off again before the load falls back to the lower trip, which keeps the handover free of steps. Four more Mc1 units join the fold, so the loop's bandwidth and its supply rejection double where the pass devices are strong. C_M, from x to VSNS, stays a Miller capacitor in both modes.
 - Mode change. Ms_sub and Ms_main copy both pass currents into isns at about 1/100, so ldo_modecmp compares the whole load current with its reference in either mode. The rising trip is 0.25 to 0.35 mA and the falling trip 0.13 to 0.19 mA over the corners.
-- Force inputs. FORCE_2ST holds two-stage mode and FORCE_FVF holds FVF mode, and FORCE_2ST wins if both are high. They are for test only: they let the stability bench hold a mode on either side of the hysteresis band. Two-stage mode held below the falling trip has too little margin (25 to 32 degrees at zero load and 100 pF), so the chip must not use FORCE_2ST to pre-enable two-stage mode.
+- Force inputs. FORCE_2ST holds two-stage mode and FORCE_FVF holds FVF mode, and FORCE_2ST wins if both are high. They are for test only: they let the stability bench hold a mode on either side of the hysteresis band. Two-stage mode held below the falling trip has too little margin (27 to 35 degrees at zero load and 100 pF), so the chip must not use FORCE_2ST to pre-enable two-stage mode.
 
 ## Ports
 
@@ -52,35 +52,35 @@ The top level (cir/ldo.sp) only wires the five blocks. VSNS is joined to VOUT at
 
 ## Results
 
-All figures are from the schematic, with junction areas and estimated wire loads, in the whole `signoff run signoff/ldo.toml` (the run `make test` makes) unless the run column says otherwise. Nothing is drawn or extracted yet, so no row is signed off. Each value is the worst over the three corners, and the corner that gave it is named. Rows marked open stand in signoff/pending.
+All figures are from the schematic, with junction areas and estimated wire loads, in the whole `signoff run signoff/ldo.toml` that `make test` makes. Nothing is drawn or extracted yet, so no row is signed off. Each value is the worst over the three corners, and the corner that gave it is named. Rows marked open stand in signoff/pending.
 
 | Figure | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
 | stab.pm_0ma_deg | at least 45 deg | 46.6 (50.7 at tt) | fast_hot, 100 pF | schematic | signoff run |
 | stab.pm_100ua_deg | at least 45 deg | 69.3 | fast_hot, 100 pF | schematic | signoff run |
-| stab.pm_1ma_deg | at least 45 deg | 43.9 (45.4 at tt), open | fast_hot, 20 pF | schematic | signoff run |
-| stab.pm_20ma_deg | at least 45 deg | 51.8 | fast_hot, 20 pF | schematic | signoff run |
+| stab.pm_1ma_deg | at least 45 deg | 47.3 (49.1 at tt) | fast_hot, 20 pF | schematic | signoff run |
+| stab.pm_20ma_deg | at least 45 deg | 56.1 | fast_hot, 20 pF | schematic | signoff run |
 | stab.pm_below_fvf_deg, pm_above_fvf_deg | at least 45 deg | 70.6, 78.7 | fast_hot, 100 pF | schematic | signoff run |
-| stab.pm_below_2st_deg, pm_above_2st_deg | at least 45 deg | 50.3, 59.2 | fast_hot / slow_cold, 100 pF | schematic | signoff run |
-| stab.pm_2st_min_deg (own row) | at least 45 deg | 44.0 (45.6 at tt), open | fast_hot, 20 pF | schematic | signoff run |
+| stab.pm_below_2st_deg, pm_above_2st_deg | at least 45 deg | 50.0, 58.3 | fast_hot / slow_cold, 100 pF | schematic | signoff run |
+| stab.pm_2st_min_deg (own row) | at least 45 deg | 47.5 (49.3 at tt) | fast_hot, 20 pF | schematic | signoff run |
 | stab_replica.pm_deg | at least 45 deg | 86.8 | fast_hot | schematic | signoff run |
-| step_up.undershoot_mv | at most 250 mV | 271.6 (251.2 at tt), open | fast_hot | schematic | signoff run |
-| step_up_fast.undershoot_mv (stretch) | at most 250 mV | 382.5 | fast_hot | schematic | signoff run |
-| step_down.overshoot_mv | at most 200 mV | 111.6 | slow_cold | schematic | signoff run |
-| step_down.settle_us | at most 5 us | 2.61 | fast_hot | schematic | signoff run |
-| dc.load_reg_mv_per_ma | at most 0.5 mV/mA | 0.531 (0.215 at tt), open | fast_hot | schematic | signoff run |
-| dc.vout_min_v, mean less 3 sigma | at least 1.16 V | 1.133, open | tt | schematic | `signoff sim signoff/ldo.toml dc --corner tt --samples 30` |
-| dc.vout_max_v, mean plus 3 sigma | at most 1.24 V | 1.255, open | tt | schematic | same run |
-| psr.psr_100k_db | at least 20 dB (25 stretch) | 24.07 | slow_cold, 1.5 V | schematic | signoff run |
+| step_up.undershoot_mv | at most 250 mV | 275.5 (254.3 at tt), open | fast_hot | schematic | signoff run |
+| step_up_fast.undershoot_mv (stretch) | at most 250 mV | 391.2 | fast_hot | schematic | signoff run |
+| step_down.overshoot_mv | at most 200 mV | 114.9 | slow_cold | schematic | signoff run |
+| step_down.settle_us | at most 5 us | 2.58 | fast_hot | schematic | signoff run |
+| dc.load_reg_mv_per_ma | at most 0.5 mV/mA | 0.538 (0.222 at tt), open | fast_hot | schematic | signoff run |
+| dc.vout_min_v, mean less 3 sigma of 30 samples | at least 1.16 V | 1.103 (1.133 at tt), open | slow_cold | schematic | signoff run |
+| dc.vout_max_v, mean plus 3 sigma of 30 samples | at most 1.24 V | 1.280 (1.255 at tt), open | slow_cold | schematic | signoff run |
+| psr.psr_100k_db | at least 20 dB (25 stretch) | 24.03 | slow_cold, 1.5 V | schematic | signoff run |
 | iq.iq_ua | at most 80 uA | 73.8 | tt, 1.8 V | schematic | signoff run |
-| handover.vout_dev_mv (function_tt, function) | at most 40 mV | 33.4 at tt, 39.4 | fast_hot | schematic | signoff run |
+| handover.vout_dev_mv (function_tt, function) | at most 40 mV | 33.4 at tt, 39.3 | fast_hot | schematic | signoff run |
 | handover.switches | exactly 2 | 2 | every corner | schematic | signoff run |
 | startup.settle_us | at most 50 us | 44.4 | slow_cold | schematic | signoff run |
 | startup.peak_mv | at most 200 mV | 0.008 | slow_cold | schematic | signoff run |
 | blk_modecmp.hyst_ratio (own row) | at least 1.4 | 1.66 | slow_cold | schematic | signoff run |
 | model.undershoot_err_pct | at most 20% | not built, open | | | |
 
-The trips are 0.29 mA rising and 0.15 mA falling at tt (stab). The main idle current at zero load is 0.52 uA at tt (iq). In the mismatch run, 1 of the 90 dc samples of the whole run stops with 'timestep too small' in the operating point (fast_hot), so signoff reports the two mismatch rows as errors rather than values.
+The trips are 0.29 mA rising and 0.15 mA falling at tt (stab). The main idle current at zero load is 0.52 uA at tt (iq). The mean of VOUT over the mismatch samples is 1.188 to 1.191 V, and its sigma is 12 to 29 mV, which is what fails the two DC accuracy rows.
 
 ## Sign-off
 

@@ -12,8 +12,8 @@ This note records how the first transistor-level circuit differs from the plan t
 
 ## Second stage (ldo_stage2)
 
-- N = 10 (Mpd 250 um), m = 4, K = 10 (M2 60 um), so N m / K = 4. Mpd carries a tenth of the main current, which keeps the pole at mg above the two-stage crossing. The NMOS mirror is 20 um and 80 um wide so that M2 stays saturated at 2 mA and slow_cold.
-- I_off is 180 uA. The main path enters from zero at an M_SUB current of about 0.45 mA, above the rising trip, so M_MAIN is off at both trips and the mode change steps neither pass current. Entering at 0.1 mA gave a 60 mV kick at the rising trip.
+- N = 10 (Mpd 250 um), m = 4, K = 12.5 (M2 48 um), so N m / K = 3.2. Mpd carries a tenth of the main current, which keeps the pole at mg above the two-stage crossing. With K = 10 the two-stage loop near 1 mA had 43.9 degrees at fast_hot with 20 pF, and K = 12.5 raised it to 47.3 degrees. The NMOS mirror is 20 um and 80 um wide so that M2 stays saturated at 2 mA and slow_cold.
+- I_off is 144 uA. The main path enters from zero at an M_SUB current of about 0.45 mA, above the rising trip, so M_MAIN is off at both trips and the mode change steps neither pass current. Entering at 0.1 mA gave a 60 mV kick at the rising trip.
 - An NMOS on d2, gated by enb, empties the mirror as soon as the mode falls. Without it mg dipped while I_off switched off and the comparator chattered.
 - M2's enable switch is on its drain side.
 
@@ -21,7 +21,7 @@ This note records how the first transistor-level circuit differs from the plan t
 
 - isns goes into five HV NMOS diode units and is mirrored at a gain of 3 against five PMOS reference units. Three more units, switched by the comparator's own first inverter, raise the reference by 60% in FVF mode.
 - Trips at tt: 0.29 mA rising and 0.15 mA falling (from stab). The ratio of the block's trips is 1.66 to 1.69 over the corners.
-- FORCE_FVF pulls isns low and FORCE_2ST pulls the detection node low, so FORCE_2ST wins. The force inputs are for test only. With two-stage mode forced at zero load the loop has 25 to 32 degrees at 100 pF, because the two-stage units are meant for loads above the falling trip.
+- FORCE_FVF pulls isns low and FORCE_2ST pulls the detection node low, so FORCE_2ST wins. The force inputs are for test only. With two-stage mode forced at zero load the loop has 27 to 35 degrees at 100 pF, because the two-stage units are meant for loads above the falling trip.
 
 ## Bias and quiescent current
 
