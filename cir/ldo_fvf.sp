@@ -1,6 +1,6 @@
 * folded FVF control stage with replica bias, VIN 1.5 to 2.0 V
-* I_C 10 uA (about 18 uA in two-stage mode), fold 30 uA, x load 20 uA, replica 7.5 uA, replica amplifier 2 uA
-* replica loop crossing near 20 kHz; gm_c / C_M near 1.5 MHz in FVF mode and twice that in two-stage mode
+* I_C about 8 uA (17 uA in two-stage mode), fold 30 uA, x load 20 uA, replica 7.5 uA, replica amplifier 2 uA
+* replica loop crossing near 20 kHz, gm_c / C_M near 1.1 MHz in FVF mode and twice that in two-stage mode
 .subckt ldo_fvf VIN GND VSNS VREF x en nbias pbias vcasn
 
 * CONTROL PAIR
