@@ -135,27 +135,27 @@ The first circuit changed the plan (the note Design as built lists how), so the 
    * - A2
      - The nine-unit sink of the two-stage units does not follow I_FA - I_F over corners, so VOUT steps between modes by up to 10 mV against the 5 mV budget, and load regulation suffers at fast_hot.
      - medium
-     - Held. Scratch operating points at 0.2 mA with each force input read steps of -2.0 mV at tt, +3.6 mV at slow_cold and -7.8 mV at fast_hot, and dc reads 0.538 mV/mA at fast_hot. Open in signoff/pending. Deriving the sink from a copy of Mc2 at vrep would track it and is not built.
+     - Held. Scratch operating points at 0.2 mA with each force input, on the circuit before K became 12.5, read steps of -2.0 mV at tt, +3.6 mV at slow_cold and -7.8 mV at fast_hot. They were not repeated on the final circuit, where the whole signoff run reads 0.538 mV/mA at fast_hot. Open in signoff/pending. Deriving the sink from a copy of Mc2 at vrep would track it and is not built.
      - dc: load_reg_mv_per_ma at every corner (row load_regulation)
    * - A3
      - The DC budget at 3 sigma no longer closes. I_C is a difference of the fold sink and the x load, Mc1 runs at gm/I near 6, and the quarter-scale replica copies are small, so 1% of copy mismatch costs 4 to 6 mV. With the amplifier pair and its tails the sum reaches about 41 mV.
      - high
-     - Held. dc over 30 samples reads a mean less 3 sigma of 1.103 V and a mean plus 3 sigma of 1.280 V at slow_cold (sigma 29 mV), and 1.133 V and 1.255 V at tt. Doubling W and L of the fold and x-load families moved the mode step to 1.45 mV/mA and was not kept. Open in signoff/pending.
+     - Held. In the whole signoff run, dc over 30 samples reads a mean less 3 sigma of 1.103 V and a mean plus 3 sigma of 1.280 V at slow_cold (sigma 29 mV), and 1.133 V and 1.255 V at tt. Doubling W and L of the fold and x-load families moved the mode step to 1.45 mV/mA and was not kept. Open in signoff/pending.
      - dc with 30 samples at each corner (rows vout_low and vout_high)
    * - A4
      - The late entry of the main path (at an M_SUB current of about 0.45 mA) costs 20 to 25 mV of undershoot, and a behavioural loop left about 26 mV of margin before extraction.
      - medium
-     - Held. step_up reads 254 mV at tt, 236 mV at slow_cold and 276 mV at fast_hot. An entry at 0.1 mA read 243 mV at tt but broke the handover (60 mV kick). Open in signoff/pending.
+     - Held. In the whole signoff run, step_up reads 254 mV at tt, 236 mV at slow_cold and 276 mV at fast_hot. On an earlier circuit, ``signoff sim`` with an entry at 0.1 mA read 243 mV at tt but broke the handover (60 mV kick). Open in signoff/pending.
      - step_up: undershoot_mv and trip_to_main_ns at every corner
    * - A5
      - The handover's margin is set by the dip at the start of the ramp in FVF mode, about a / (w_u^2 C_L) = 24 mV for 0.2 mA/us.
      - medium
-     - Held in part. handover reads 33.4 mV at tt, 33.8 mV at slow_cold and 39.3 mV at fast_hot against 40 mV, with exactly two switches. The bench does not report the ramp-start dip on its own.
+     - Held in part. In the whole signoff run, handover reads 33.4 mV at tt, 33.8 mV at slow_cold and 39.3 mV at fast_hot against 40 mV, with exactly two switches. The bench does not report the ramp-start dip on its own.
      - handover: vout_dev_mv and switches at every corner
    * - A6
      - Start-up waits for the 20 kHz replica loop. o1 slews at 1 uA into 8 pF, about 0.125 V/us, and then settles with an 8 us time constant.
      - medium
-     - Held in part. startup reads 31 us at tt, 44 us at slow_cold and 19 us at fast_hot against 50 us, so slow_cold has 6 us of margin.
+     - Held in part. In the whole signoff run, startup reads 31 us at tt, 44 us at slow_cold and 19 us at fast_hot against 50 us, so slow_cold has 6 us of margin.
      - startup: settle_us at every corner
 
 The reviewers also checked the zero-load case after a burst (the sensed current would have to read 64% high to hold two-stage mode), the supply rejection at 100 kHz (about 28 dB by hand), the quiescent current and the FVF margin at zero load, and could show no fault there.

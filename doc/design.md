@@ -12,7 +12,7 @@ This note records how the first transistor-level circuit differs from the plan t
 
 ## Second stage (ldo_stage2)
 
-- N = 10 (Mpd 250 um), m = 4, K = 12.5 (M2 48 um), so N m / K = 3.2. Mpd carries a tenth of the main current, which keeps the pole at mg above the two-stage crossing. With K = 10 the two-stage loop near 1 mA had 43.9 degrees at fast_hot with 20 pF, and K = 12.5 raised it to 47.3 degrees. The NMOS mirror is 20 um and 80 um wide so that M2 stays saturated at 2 mA and slow_cold.
+- N = 10 (Mpd 250 um), m = 4, K = 12.5 (M2 48 um), so N m / K = 3.2. Mpd carries a tenth of the main current, which keeps the pole at mg above the two-stage crossing. With K = 10 the two-stage loop near 1 mA had 43.9 degrees at fast_hot with 20 pF, and K = 12.5 raised it to 47.3 degrees (both from the whole signoff run). The NMOS mirror is 20 um and 80 um wide so that M2 stays saturated at 2 mA and slow_cold.
 - I_off is 144 uA. The main path enters from zero at an M_SUB current of about 0.45 mA, above the rising trip, so M_MAIN is off at both trips and the mode change steps neither pass current. Entering at 0.1 mA gave a 60 mV kick at the rising trip.
 - An NMOS on d2, gated by enb, empties the mirror as soon as the mode falls. Without it mg dipped while I_off switched off and the comparator chattered.
 - M2's enable switch is on its drain side.
@@ -25,7 +25,7 @@ This note records how the first transistor-level circuit differs from the plan t
 
 ## Bias and quiescent current
 
-- The bleed is 25 uA (was 10). The quiescent current is 72 to 76 uA at 1.8 V over the corners (iq bench), against 80 uA.
+- The bleed is 25 uA (was 10). The quiescent current is 72 to 76 uA at 1.8 V over the corners (`signoff sim` of iq at each corner, before K became 12.5), and 73.8 uA at tt in the whole signoff run, against 80 uA.
 
 ## Operating point
 
