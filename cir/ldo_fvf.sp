@@ -1,7 +1,7 @@
 * folded FVF control stage with replica bias, VIN 1.5 to 2.0 V
 * I_C about 8 uA (17 uA in two-stage mode), fold 30 uA, x load 20 uA, replica 7.5 uA, replica amplifier 2 uA
 * replica loop crossing near 20 kHz, gm_c / C_M near 1.1 MHz in FVF mode and twice that in two-stage mode
-.subckt ldo_fvf VIN GND VSNS VREF x en nbias pbias vcasn
+.subckt ldo_fvf VIN GND VOUT VSNS VREF x en nbias pbias vcasn
 
 * CONTROL PAIR
 xmc1a fold vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ four units carry I_C = 10 uA at gm/I near 6, so x slews at I_C / C_M against a smaller C_M
@@ -25,7 +25,7 @@ xmsr vrep xr VIN VIN sg13_hv_pmos w=20u l=0.4u ng=2 as=5.1p ad=3.4p ps=26.7u pd=
 xcr xr vrep cap_cmim w=20u l=20u $ 0.6 pF, so the replica FVF follows vctrl up to a few MHz
 
 * MILLER CAPACITOR
-xcm x VSNS cap_cmim w=69u l=69u $ about 7.1 pF, zeta near 0.6 at 100 pF and the 35 uA of zero load
+xcm x VOUT cap_cmim w=69u l=69u $ about 7.1 pF, zeta near 0.6 at 100 pF and the 35 uA of zero load
 
 * TWO-STAGE UNITS
 xmc1e1 fold2 vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ four more units double gm_c at the same density, so vctrl stays put
