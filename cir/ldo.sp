@@ -1,7 +1,7 @@
 * aarfvfregulator top level
 .subckt ldo VIN GND VOUT VSNS VREF IBIAS FORCE_2ST FORCE_FVF MODE
 xbias VIN GND IBIAS VOUT nbias pbias vcasn ldo_bias
-xfvf VIN GND VOUT VSNS VREF x en nbias pbias vcasn ldo_fvf
+xfvf VIN GND VOUT VSNS VREF x en enb nbias pbias vcasn ldo_fvf
 xstage2 VIN GND x mg enb nbias pbias ldo_stage2
 xmodecmp VIN GND isns nbias pbias FORCE_2ST FORCE_FVF en enb MODE ldo_modecmp
 xpass VIN GND VOUT x mg isns ldo_pass

@@ -1,7 +1,7 @@
 * folded FVF control stage with replica bias, VIN 1.5 to 2.0 V
 * I_C about 8 uA (17 uA in two-stage mode), fold 30 uA, x load 20 uA, replica 7.5 uA, replica amplifier 2 uA
 * replica loop crossing near 20 kHz, gm_c / C_M near 1.1 MHz in FVF mode and twice that in two-stage mode
-.subckt ldo_fvf VIN GND VOUT VSNS VREF x en nbias pbias vcasn
+.subckt ldo_fvf VIN GND VOUT VSNS VREF x en enb nbias pbias vcasn
 
 * CONTROL PAIR
 xmc1a fold vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ four units carry I_C = 10 uA at gm/I near 6, so x slews at I_C / C_M against a smaller C_M
@@ -25,15 +25,22 @@ xmsr vrep xr VIN VIN sg13_hv_pmos w=20u l=0.4u ng=2 as=5.1p ad=3.4p ps=26.7u pd=
 xcr xr vrep cap_cmim w=20u l=20u $ 0.6 pF, so the replica FVF follows vctrl up to a few MHz
 
 * MILLER CAPACITOR
-xcm x VOUT cap_cmim w=69u l=69u $ about 7.1 pF, zeta near 0.6 at 100 pF and the 35 uA of zero load
+xcm x cmz cap_cmim w=69u l=69u $ about 7.1 pF, zeta near 0.6 at 100 pF and the 35 uA of zero load
+
+* ZERO RESISTOR
+* 6 kohm in FVF mode puts a zero near 3.7 MHz beside the output pole at light load. In two-stage mode the
+* switch leaves 2 kohm, because the pass devices' large gm would lift the loop above unity near 100 MHz.
+xrz1 cmz cmy GND rppd w=1u l=7.7u $ 2 kohm in both modes
+xcz cmz cmy cap_cmim w=36u l=36u $ 2 pF shorts xrz1 above 40 MHz, so the two-stage loop stays 10 dB below unity there
+xrz2 cmy VOUT GND rppd w=1u l=15.4u $ 4 kohm more in FVF mode
+xmrz cmy enb VOUT VIN sg13_hv_pmos w=40u l=0.4u ng=4 as=7.2p ad=6.8p ps=46u pd=44u $ shorts xrz2 in two-stage mode; its channel carries no DC
 
 * TWO-STAGE UNITS
-xmc1e1 fold2 vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ four more units double gm_c at the same density, so vctrl stays put
+xmc1e1 fold2 vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ three more units raise gm_c by 1.75 at the same density, so vctrl stays put
 xmc1e2 fold2 vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 xmc1e3 fold2 vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xmc1e4 fold2 vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 xmsw2c fold en fold2 GND sg13_hv_nmos w=10u l=0.45u ng=2 as=2.6p ad=1.7p ps=15.3u pd=10.7u $ joins the units to the fold in two-stage mode
-xmfa2 sink2 nbias GND GND sg13_hv_nmos w=17u l=2u ng=9 as=3.2p ad=2.9p ps=22u pd=20u $ nine units, about the 8.3 uA that four units carry at the replica's density
+xmfa2 sink2 nbias GND GND sg13_hv_nmos w=14u l=2u ng=7 as=2.6p ad=2.4p ps=18u pd=16u $ seven units, about the 6.3 uA that three units carry at the replica's density
 xmsw2s fold en sink2 GND sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u $ small drain switch, so little charge reaches the fold
 
 * REPLICA AMPLIFIER
@@ -66,4 +73,6 @@ cwo1 o1 GND 5f
 cwo1d o1d GND 5f
 cwva vamp GND 5f
 cwvc vctrl GND 10f
+cwz cmz GND 10f
+cwy cmy GND 10f
 .ends ldo_fvf

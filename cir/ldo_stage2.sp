@@ -1,19 +1,19 @@
 * common-source second stage, on in two-stage mode only
-* M_MAIN carries N (m I_M2 - I_off) with N = 10, m = 4, K = 12.5, I_off = 144 uA
-* N m / K = 3.2, and the main path enters from zero at an M_SUB current of about 0.45 mA, above the rising trip
+* M_MAIN carries N (m I_M2 - I_off) with N = 10, m = 5, K = 8.3, I_off = 270 uA
+* N m / K = 6, and the main path enters from zero at an M_SUB current of about 0.45 mA, above the rising trip
 .subckt ldo_stage2 VIN GND x mg enb nbias pbias
 
 * COPY OF M_SUB
-xm2 d2x x VIN VIN sg13_hv_pmos w=48u l=0.4u ng=6 as=9p ad=8.2p ps=58u pd=54u $ K = 12.5 against M_SUB, so stage 2 sinks 0.32 I_SUB and slews mg in tens of ns
+xm2 d2x x VIN VIN sg13_hv_pmos w=72u l=0.4u ng=9 as=13.3p ad=12.2p ps=86u pd=81u $ K = 8.3 against M_SUB, so M_SUB carries 3.2 mA of 20 mA and x keeps 0.2 V above the fold at slow_cold
 xmsw2 d2 enb d2x VIN sg13_hv_pmos w=70u l=0.4u ng=7 as=13.7p ad=11.9p ps=82u pd=78u $ switch on the drain side, so M2's source never moves and its gate capacitance does not kick x
 
-* NMOS MIRROR, GAIN 4
+* NMOS MIRROR, GAIN 5
 xmn1 d2 d2 GND GND sg13_hv_nmos w=20u l=0.45u ng=4 as=3.74p ad=3.4p ps=24.4u pd=22.7u $ short L for a fast mirror pole, wide so d2 leaves M2 saturated at 2 mA and slow_cold
 xmnk d2 enb GND GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ empties the mirror at once when the mode falls, before I_off goes, so mg never dips
-xmn2 mg d2 GND GND sg13_hv_nmos w=80u l=0.45u ng=16 as=14p ad=13.6p ps=88u pd=84u $ m = 4
+xmn2 mg d2 GND GND sg13_hv_nmos w=100u l=0.45u ng=20 as=17.5p ad=17p ps=110u pd=105u $ m = 5
 
 * OFFSET CURRENT
-xmoff soff pbias VIN VIN sg13_hv_pmos w=576u l=2u ng=144 as=96p ad=95p ps=596u pd=588u $ 144 pbias units, so M_MAIN is off at both trips and mg is pulled up fast on a falling load
+xmoff soff pbias VIN VIN sg13_hv_pmos w=1080u l=2u ng=270 as=180p ad=178p ps=1118u pd=1102u $ 270 pbias units, so M_MAIN enters at 0.45 mA of M_SUB, off at both trips, and mg is pulled up fast on a falling load
 xmoffsw mg enb soff VIN sg13_hv_pmos w=20u l=0.4u ng=2 as=5.1p ad=3.4p ps=26.7u pd=21.7u $ enable switch
 
 * IDLE KEEPER
