@@ -13,14 +13,12 @@ cload VOUT 0 {cload}
 vload VOUT load dc 0
 xload load reference 0 load_sink
 vlref drive reference dc 0
-* The reference idles at 0.2 uA (2 uA of load), so the mirror's gate is charged before the ramp.
-* From zero the mirror would wait 0.4 us for its gate and then step the load by 0.1 mA.
-iload 0 drive pwl(0 0.2u 20u 0.2u 120u 2m 220u 0.2u)
+iload 0 drive pwl(0 0 20u 0 120u 2m 220u 0)
 
 .control
 set filetype=ascii
-save v(vout) v(mode) v(vin) i(vlref)
+save v(vout) v(mode) i(vload) i(vlref)
 tran 10n 230u 0 20n
-write handover.raw v(vout) v(mode) v(vin) i(vlref)
+write handover.raw v(vout) v(mode) i(vload) i(vlref)
 .endc
 .end

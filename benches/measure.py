@@ -7,9 +7,11 @@ from pathlib import Path
 import numpy as np
 
 RATIO_TOLERANCE = 0.02  # a point's load may miss its target by 2% (plus 1 uA)
-MODE_HIGH = 0.9  # MODE as a share of VIN: above is two-stage mode, below MODE_LOW is FVF mode
+MODE_HIGH = 0.9  # MODE as a share of VOUT: above is two-stage mode, below MODE_LOW is FVF mode
 MODE_LOW = 0.1
 SETTLE_BAND = 12e-3
+SLOPE_WINDOW = 5e-9
+PHASE_RISE_LIMIT = 90
 
 
 class MeasureError(Exception):
@@ -143,10 +145,10 @@ def settling_time(t, v, start, band=SETTLE_BAND, final=1e-6):
     return exits[0] - start
 
 
-def transitions(t, mode, supply, hysteresis=0.05):
-    """Times at which MODE crosses half the supply. A crossing counts once MODE goes on past
-    half the supply by the hysteresis (a share of the supply), so that noise is not counted."""
-    share = np.asarray(mode, float) / np.maximum(np.asarray(supply, float), 1e-3) - 0.5
+def transitions(t, mode, vout, hysteresis=0.05):
+    """Times at which MODE crosses half of VOUT. A crossing counts once MODE goes on past
+    half of VOUT by the hysteresis (a share of VOUT), so that noise is not counted."""
+    share = np.asarray(mode, float) / np.maximum(np.asarray(vout, float), 1e-3) - 0.5
     state, candidate, found = share[0] > 0, None, []
     for index in range(1, len(share)):
         before, after = share[index - 1], share[index]
@@ -177,17 +179,52 @@ def last_change(t, y):
     return float(t[moved[-1] + 1])
 
 
-def mode_level(mode, supply):
-    """1 for two-stage mode, 0 for FVF mode, None where MODE is at neither level."""
-    share = float(mode) / max(float(supply), 1e-3)
+def level(t, y, start, stop):
+    """Mean of y from start to stop, or its value at start where the two are equal."""
+    return average(t, y, start, stop) if stop > start else value_at(t, y, start)
+
+
+def load_edge(t, load, before, after, span=SLOPE_WINDOW):
+    """Start, 10 to 90% time and peak slope (A/s, magnitude) of the one edge of a load current that
+    lies between the windows before and after, (start, stop) pairs over which its two levels are taken.
+
+    The start is the last crossing of 1% of the step before the 10% point. The slope is the mean slope
+    over span (5 ns) on the linearly interpolated record, so that one short solver step can't stand for
+    it, taken wherever the middle of that span lies between the 10% and 90% points.
+    """
+    t, load = np.asarray(t, float), np.asarray(load, float)
+    low, high = level(t, load, *before), level(t, load, *after)
+    if abs(high - low) < 1e-6:
+        raise MeasureError(f"the load moves only {abs(high - low) * 1e6:.3g} uA: there is no edge")
+    times, values = window(t, load, before[1], after[0])
+    share = (values - low) / (high - low)
+    tenth = crossings(times, share, 0.1, 1)
+    if not tenth:
+        raise MeasureError("the load never passes 10% of its step")
+    ninety = [time for time in crossings(times, share, 0.9, 1) if time > tenth[0]]
+    if not ninety:
+        raise MeasureError("the load never passes 90% of its step")
+    start = [time for time in crossings(times, share, 0.01, 1) if time <= tenth[0]]
+    if not start:
+        raise MeasureError("the load starts its edge above 1% of its step")
+    middles = np.arange(tenth[0], ninety[0] + span / 40, span / 20)
+    slopes = (np.interp(middles + span / 2, t, load) - np.interp(middles - span / 2, t, load)) / span
+    return start[-1], ninety[0] - tenth[0], float(np.max(np.abs(slopes)))
+
+
+def mode_level(mode, vout):
+    """1 for two-stage mode, 0 for FVF mode, None where MODE is at neither level.
+
+    MODE is judged against VOUT, so a MODE that swings to VIN reads high too."""
+    share = float(mode) / max(float(vout), 1e-3)
     return 1 if share > MODE_HIGH else 0 if share < MODE_LOW else None
 
 
 # DC FIGURES
 
-def trip_current(load, mode, supply, rising):
-    """Load current at the first change of MODE along a sweep, rising (FVF to two-stage) or falling."""
-    found = crossings(load, np.asarray(mode, float) / np.asarray(supply, float), 0.5, 1 if rising else -1)
+def trip_current(load, mode, vout, rising):
+    """Load current at the first change of MODE (half of VOUT) along a sweep, rising (FVF to two-stage) or falling."""
+    found = crossings(load, np.asarray(mode, float) / np.maximum(np.asarray(vout, float), 1e-3), 0.5, 1 if rising else -1)
     if not found:
         raise MeasureError(f"MODE never {'rises' if rising else 'falls'} in the sweep")
     return found[0]
@@ -217,16 +254,20 @@ def tian_loop_gain(voltage_run, current_run):
 def phase_margin(freq, gain):
     """Lowest phase margin in degrees over the unity crossings of the loop gain, falling through unity.
 
-    The phase is unwrapped from the lowest frequency, where it must lie within 90 degrees of zero.
-    A loop opened at VSNS can have a pair of open-loop poles in the right half-plane (the amplifier
-    input and the Miller capacitor share that node), which lifts the phase by 360 degrees and adds
-    the encirclements that keep the closed loop stable. So the margin is 180 degrees plus the phase,
-    folded into -180 to 180: positive where the closed loop is stable, negative where it is not.
+    The phase is unwrapped from the lowest frequency, where it must lie within 90 degrees of zero, and
+    the margin at each crossing is 180 degrees plus the phase there, so a loop that is unstable reads
+    negative. With every loop crossing the probe the return ratio has no right-half-plane poles, so its
+    phase never climbs far above its low-frequency value. A rise of more than 90 degrees means the probe
+    misses a loop, and the margin would be meaningless, so it fails.
     """
     freq, gain = np.asarray(freq, float), np.asarray(gain, complex)
     phase = np.degrees(np.unwrap(np.angle(gain)))
     if abs(phase[0]) > 90:
         raise MeasureError(f"the loop gain has a phase of {phase[0]:.0f} deg at {freq[0]:g} Hz: the loop is not negative feedback")
+    highest = int(np.argmax(phase))
+    if phase[highest] - phase[0] > PHASE_RISE_LIMIT:
+        raise MeasureError(f"the phase rises from {phase[0]:.0f} deg at {freq[0]:g} Hz to {phase[highest]:.0f} deg at "
+                           f"{freq[highest]:g} Hz: the probe misses a loop")
     magnitude = np.log10(np.abs(gain))
     if magnitude[-1] >= 0:
         raise MeasureError("the loop gain is above unity at the highest frequency")
@@ -234,8 +275,7 @@ def phase_margin(freq, gain):
     for index in range(len(freq) - 1):
         if magnitude[index] >= 0 > magnitude[index + 1]:
             share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
-            crossing = phase[index] + share * (phase[index + 1] - phase[index])
-            margins.append((360 + crossing) % 360 - 180 if crossing > 0 else 180 + crossing)
+            margins.append(180 + phase[index] + share * (phase[index + 1] - phase[index]))
     if not margins:
         raise MeasureError("the loop gain never falls through unity")
     return min(margins)
@@ -258,7 +298,10 @@ def loop_margin(folder, stem):
         runs.append((freq, v, i))
     if not np.allclose(runs[0][0].real, runs[1][0].real):
         raise MeasureError(f"{stem}: the two runs have different frequencies")
-    return phase_margin(runs[0][0].real, tian_loop_gain(runs[0][1:], runs[1][1:]))
+    try:
+        return phase_margin(runs[0][0].real, tian_loop_gain(runs[0][1:], runs[1][1:]))
+    except MeasureError as error:
+        raise MeasureError(f"{stem}: {error}") from None
 
 
 # BENCHES
@@ -273,8 +316,8 @@ def load_matches(load, target):
 
 def stab(folder):
     up, down = (read_raw(Path(folder) / f"stab_{name}.raw") for name in ("up", "down"))
-    i_up = trip_current(vector(up, "i(vload)"), vector(up, "v(mode)"), vector(up, "v(vin)"), True)
-    i_dn = trip_current(vector(down, "i(vload)"), vector(down, "v(mode)"), vector(down, "v(vin)"), False)
+    i_up = trip_current(vector(up, "i(vload)"), vector(up, "v(mode)"), vector(up, "v(vout)"), True)
+    i_dn = trip_current(vector(down, "i(vload)"), vector(down, "v(mode)"), vector(down, "v(vout)"), False)
     figure("i_up_ma", i_up * 1e3)
     figure("i_dn_ma", i_dn * 1e3)
 
@@ -288,14 +331,14 @@ def stab(folder):
     sweep_margins = []
     for index, (name, target, force_2st, force_fvf, wanted) in enumerate(points):
         op = read_raw(Path(folder) / f"stab_op_{index}.raw")
-        load, mode, supply = (float(vector(op, key, f"stab_op_{index}.raw")[0]) for key in ("i(vload)", "v(mode)", "v(vin)"))
+        load, mode, vout = (float(vector(op, key, f"stab_op_{index}.raw")[0]) for key in ("i(vload)", "v(mode)", "v(vout)"))
         forces = (float(vector(op, "force_2st")[0]), float(vector(op, "force_fvf")[0]))
         if forces != (force_2st, force_fvf):
             raise MeasureError(f"point {index} ({name}) ran with the force inputs {forces}, not {(force_2st, force_fvf)}")
         if wanted is None:
-            wanted = 0 if target < i_dn else 1 if target > i_up else mode_level(mode, supply)
+            wanted = 0 if target < i_dn else 1 if target > i_up else mode_level(mode, vout)
         margin = loop_margin(folder, f"stab_{index}")
-        good = mode_level(mode, supply) == wanted and wanted is not None and load_matches(load, target)
+        good = mode_level(mode, vout) == wanted and wanted is not None and load_matches(load, target)
         print(f"point {index} {name}: load {load * 1e3:.4f} mA, target {target * 1e3:.4f} mA, "
               f"MODE {mode:.3f} V, margin {margin:.2f} deg{'' if good else ', not in the intended state, so not taken'}")
         if not good:
@@ -311,29 +354,44 @@ def stab(folder):
 def stab_replica(folder):
     for index, wanted in enumerate((0, 1)):
         op = read_raw(Path(folder) / f"replica_op_{index}.raw")
-        level = mode_level(vector(op, "v(mode)")[0], vector(op, "v(vin)")[0])
+        state = mode_level(vector(op, "v(mode)")[0], vector(op, "v(vout)")[0])
         margin = loop_margin(folder, f"replica_{index}")
-        print(f"replica point {index}: MODE level {level}, margin {margin:.2f} deg")
-        if level == wanted:
+        print(f"replica point {index}: MODE level {state}, margin {margin:.2f} deg")
+        if state == wanted:
             figure("pm_deg", margin)
+
+
+def load_figures(t, load, before, after):
+    """Prints the edge time and peak slope of the delivered load current; returns the edge's start."""
+    start, rise, slope = load_edge(t, load, before, after)
+    figure("edge_ns", rise * 1e9)
+    figure("slope_ma_per_us", slope * 1e-3)
+    return start
 
 
 def steps(folder, name, main_trip):
     plot = read_raw(Path(folder) / f"{name}.raw")
-    t, vout = vector(plot, "time"), vector(plot, "v(vout)")
-    edge = first_change(t, vector(plot, "i(vlref)"))
+    t, vout, load = vector(plot, "time"), vector(plot, "v(vout)"), vector(plot, "i(vload)")
+    named = first_change(t, vector(plot, "i(vlref)"))
+    before = (named - 1e-6, named)
+    edge = load_figures(t, load, before, (t[-1] - 1e-6, t[-1]))
     if name == "step_down":
         figure("overshoot_mv", overshoot(t, vout, edge) * 1e3)
         figure("settle_us", settling_time(t, vout, edge) * 1e6)
         return
+    figure("load_start_ua", level(t, load, *before) * 1e6)
     figure("undershoot_mv", undershoot(t, vout, edge) * 1e3)
     if main_trip:
-        mode = [time for time in transitions(t, vector(plot, "v(mode)"), vector(plot, "v(vin)")) if time >= edge]
-        main = crossings(t, np.abs(vector(plot, "i(v.xldo.xpass.vmain)")), 1e-3, 1)
-        main = [time for time in main if time >= edge]
-        if not mode or not main:
-            raise MeasureError("MODE never rose, or M_MAIN never reached 1 mA, after the edge")
+        sweep = read_raw(Path(folder) / f"{name}_trip.raw")
+        trip = trip_current(vector(sweep, "i(vload)"), vector(sweep, "v(mode)"), vector(sweep, "v(vout)"), True)
+        figure("trip_ma", trip * 1e3)
+        mode = [time for time in transitions(t, vector(plot, "v(mode)"), vout) if time >= edge]
+        main = [time for time in crossings(t, np.abs(vector(plot, "i(v.xldo.xpass.vmain)")), 1e-3, 1) if time >= edge]
+        tripped = [time for time in crossings(t, load, trip, 1) if time >= edge]
+        if not mode or not main or not tripped:
+            raise MeasureError("after the edge the load never reached the trip, MODE never rose, or M_MAIN never reached 1 mA")
         figure("trip_to_main_ns", (main[0] - mode[0]) * 1e9)
+        figure("load_trip_to_main_ns", (main[0] - tripped[0]) * 1e9)
 
 
 def dc(folder):
@@ -372,15 +430,22 @@ def iq(folder):
 
 def handover(folder):
     plot = read_raw(Path(folder) / "handover.raw")
-    t, vout, supply = vector(plot, "time"), vector(plot, "v(vout)"), vector(plot, "v(vin)")
+    t, vout, mode, load = (vector(plot, key) for key in ("time", "v(vout)", "v(mode)", "i(vload)"))
     reference = vector(plot, "i(vlref)")
-    _, ramp = window(t, vout, first_change(t, reference), last_change(t, reference))
+    first, last = first_change(t, reference), last_change(t, reference)
+    peak = float(t[np.argmax(reference)])
+    _, ramp = window(t, vout, first, last)
     figure("vout_dev_mv", float(np.max(np.abs(ramp - 1.2))) * 1e3)
-    figure("switches", len(transitions(t, vector(plot, "v(mode)"), supply)))
-    level = mode_level(vector(plot, "v(mode)")[-1], supply[-1])
-    if level is None:
+    figure("switches", len(transitions(t, mode, vout)))
+    figure("mode_high_v", float(np.max(window(t, mode, first, last)[1])))
+    state = mode_level(mode[-1], vout[-1])
+    if state is None:
         raise MeasureError("MODE ends at neither level")
-    figure("mode_end", level)
+    figure("mode_end", state)
+    before = (first - 1e-6, first)
+    figure("load_start_ua", level(t, load, *before) * 1e6)
+    load_figures(t, load, before, (peak, peak))
+    load_figures(t, load, (peak, peak), (last, t[-1]))
 
 
 def startup(folder):

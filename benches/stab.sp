@@ -26,7 +26,6 @@ set filetype=ascii
 let ratio = 10
 let ref = 0
 let target = 0
-let half = 0
 let trip_rise = 0
 let trip_fall = 0
 let k = 0
@@ -36,15 +35,17 @@ compose forces_fvf values 0 0 0 0 0 0 1 0 0 0 0 0 0 0 0 0 0 0 0
 compose targets values 0 100u 1m 20m 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 
 * TRIP CURRENTS
-save i(vload) v(mode) v(vin)
+* MODE is read against half of VOUT, which holds whether MODE swings to VOUT or to VIN.
+save i(vload) v(mode) v(vout)
 dc iload 0 200u 100n
-write stab_up.raw i(vload) v(mode) v(vin)
-let half = v(vin)[0]/2
-meas dc rise_load find i(vload) when v(mode)=$&half rise=1
+write stab_up.raw i(vload) v(mode) v(vout)
+let mode_share = v(mode)/v(vout)
+meas dc rise_load find i(vload) when mode_share=0.5 rise=1
 let trip_rise = rise_load
 dc iload 200u 0 -100n
-write stab_down.raw i(vload) v(mode) v(vin)
-meas dc fall_load find i(vload) when v(mode)=$&half fall=1
+write stab_down.raw i(vload) v(mode) v(vout)
+let mode_share = v(mode)/v(vout)
+meas dc fall_load find i(vload) when mode_share=0.5 fall=1
 let trip_fall = fall_load
 
 * LOADS BY THE TRIPS
@@ -59,7 +60,7 @@ while step < 10
 end
 
 * LOOP GAIN AT EACH POINT
-save i(vload) v(mode) v(vin) v(vsns) i(vprobe)
+save i(vload) v(mode) v(vout) v(vsns) i(vprobe)
 while k < length(targets)
   let target = targets[k]
   let level = forces_2st[k]*1.2
@@ -81,7 +82,7 @@ while k < length(targets)
   let force_2st = forces_2st[k]
   let force_fvf = forces_fvf[k]
   set point = "$&k"
-  write stab_op_{$point}.raw i(vload) v(mode) v(vin) force_2st force_fvf
+  write stab_op_{$point}.raw i(vload) v(mode) v(vout) force_2st force_fvf
 
   alter iprobe acmag = 0
   alter vprobe acmag = 1

@@ -30,9 +30,9 @@ while k < 2
     alter vforce2st dc = 1.2
     alter iload dc = 2m
   end
-  save v(xldo.xfvf.vamp) i(v.xldo.xfvf.vprobe_rep) v(mode) v(vin)
+  save v(xldo.xfvf.vamp) i(v.xldo.xfvf.vprobe_rep) v(mode) v(vout)
   op
-  write replica_op_{$point}.raw v(mode) v(vin)
+  write replica_op_{$point}.raw v(mode) v(vout)
   save v(xldo.xfvf.vamp) i(v.xldo.xfvf.vprobe_rep)
   alter iprobe acmag = 0
   alter v.xldo.xfvf.vprobe_rep acmag = 1

@@ -17,8 +17,8 @@ iload 0 drive pwl(0 2m 10u 2m 11u 0)
 
 .control
 set filetype=ascii
-save v(vout) v(vin) i(vlref)
-tran 1n 41u 0 5n
-write step_down.raw v(vout) v(vin) i(vlref)
+save v(vout) i(vload) i(vlref)
+tran 1n 41u 0 2n
+write step_down.raw v(vout) i(vload) i(vlref)
 .endc
 .end

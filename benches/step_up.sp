@@ -13,12 +13,26 @@ cload VOUT 0 {cload}
 vload VOUT load dc 0
 xload load reference 0 load_sink
 vlref drive reference dc 0
-iload 0 drive pwl(0 0 10u 0 11u 2m)
+iload 0 drive pwl(0 0 10u 0 11u {2m*step_on})
+itrip 0 drive dc 0
+.param step_on=0
 
 .control
 set filetype=ascii
-save v(vout) v(mode) v(vin) i(vlref) i(v.xldo.xpass.vmain)
-tran 1n 30u 0 5n
-write step_up.raw v(vout) v(mode) v(vin) i(vlref) i(v.xldo.xpass.vmain)
+
+* RISING TRIP
+* Swept up from zero load with both force inputs low, as in stab. The sweep runs on its own DC
+* source with the step held at zero, because a point that falls back to a transient operating
+* point would follow the step's PWL to 20 mA.
+save i(vload) v(mode) v(vout)
+dc itrip 0 50u 50n
+write step_up_trip.raw i(vload) v(mode) v(vout)
+
+* STEP
+alterparam step_on=1
+reset
+save v(vout) v(mode) i(vload) i(vlref) i(v.xldo.xpass.vmain)
+tran 1n 30u 0 2n
+write step_up.raw v(vout) v(mode) i(vload) i(vlref) i(v.xldo.xpass.vmain)
 .endc
 .end

@@ -17,8 +17,8 @@ iload 0 drive pwl(0 0 10u 0 10.2u 2m)
 
 .control
 set filetype=ascii
-save v(vout) v(vin) i(vlref)
+save v(vout) i(vload) i(vlref)
 tran 1n 25u 0 2n
-write step_up_fast.raw v(vout) v(vin) i(vlref)
+write step_up_fast.raw v(vout) i(vload) i(vlref)
 .endc
 .end

@@ -1,4 +1,4 @@
-Load driver ratio from 0.1 to 20 mA at VOUT 1.1, 1.2 and 1.3 V
+Load driver ratio from 0.1 to 20 mA, and its standing load, at VOUT 1.1, 1.2 and 1.3 V
 .lib cornerMOShv.lib mos_tt
 .include benches/fixture.sp
 .temp 27
@@ -21,5 +21,17 @@ write linearity_2.raw i(vload) i(vlref)
 alter vout dc = 1.3
 dc iload 10u 2m 5u
 write linearity_3.raw i(vload) i(vlref)
+
+* STANDING LOAD AT ZERO REFERENCE
+alter iload dc = 0
+alter vout dc = 1.1
+op
+write standing_1.raw i(vload)
+alter vout dc = 1.2
+op
+write standing_2.raw i(vload)
+alter vout dc = 1.3
+op
+write standing_3.raw i(vload)
 .endc
 .end
