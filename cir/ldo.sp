@@ -3,6 +3,6 @@
 xbias VIN GND IBIAS VOUT nbias pbias vcasn ldo_bias
 xfvf VIN GND VOUT VSNS VREF x en nbias pbias vcasn ldo_fvf
 xstage2 VIN GND x mg enb nbias pbias ldo_stage2
-xmodecmp VIN GND isns nbias pbias FORCE_2ST FORCE_FVF en enb MODE ldo_modecmp
+xmodecmp VIN GND VOUT isns nbias pbias FORCE_2ST FORCE_FVF en enb MODE ldo_modecmp
 xpass VIN GND VOUT x mg isns ldo_pass
 .ends ldo

@@ -1,4 +1,4 @@
-ldo_modecmp block bench: trips, delays, static current, force inputs and power-up
+ldo_modecmp block bench: trips, delays, static current, output levels, force inputs and power-up
 .param vdd=1.8
 .include cir/ldo_bias.sp
 .include cir/ldo_modecmp.sp
@@ -22,7 +22,7 @@ cisns isns 0 30f
 vf2 FORCE_2ST 0 pwl(0 0 120u 0 120.1u 1.2 130u 1.2 130.1u 0 136u 0 136.1u 1.2 141u 1.2)
 vff FORCE_FVF 0 pwl(0 0 125u 0 125.1u 1.2 130u 1.2 130.1u 0 131u 0 131.1u 1.2 141u 1.2)
 
-xcmp vincmp 0 isns nbias pbias FORCE_2ST FORCE_FVF en enb MODE ldo_modecmp
+xcmp vincmp 0 VOUT isns nbias pbias FORCE_2ST FORCE_FVF en enb MODE ldo_modecmp
 
 * NEXT STAGE
 cen en 0 50f
@@ -30,7 +30,7 @@ cenb enb 0 50f
 cmode MODE 0 100f
 
 .control
-save v(en) v(isns) v(half) i(vmeas)
+save v(en) v(enb) v(mode) v(isns) v(half) i(vmeas)
 tran 2n 141u
 
 * TRIPS ON THE SLOW RAMPS
@@ -88,6 +88,30 @@ meas tran i_f2 avg i(vmeas) from=123u to=124.5u
 if i_f2 > 0
   let iq_force_2st_ua = i_f2 * 1e6
   print iq_force_2st_ua
+end
+
+* OUTPUT LEVELS
+* FVF mode at 19 us, two-stage mode at 65 us
+let v_en_lo = -1
+meas tran v_en_lo find v(en) at=19u
+let v_en_hi = -1
+meas tran v_en_hi find v(en) at=65u
+let v_enb_hi = -1
+meas tran v_enb_hi find v(enb) at=19u
+let v_enb_lo = -1
+meas tran v_enb_lo find v(enb) at=65u
+let v_mode_lo = -1
+meas tran v_mode_lo find v(mode) at=19u
+let v_mode_hi = -1
+meas tran v_mode_hi find v(mode) at=65u
+if v_en_lo > -0.5 and v_en_hi > -0.5 and v_enb_hi > -0.5 and v_enb_lo > -0.5 and v_mode_lo > -0.5 and v_mode_hi > -0.5
+  let en_low_v = v_en_lo
+  let en_high_v = v_en_hi
+  let enb_high_v = v_enb_hi
+  let enb_low_v = v_enb_lo
+  let mode_low_v = v_mode_lo
+  let mode_high_v = v_mode_hi
+  print en_low_v en_high_v enb_high_v enb_low_v mode_low_v mode_high_v
 end
 
 * FORCE INPUTS
