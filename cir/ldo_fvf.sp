@@ -1,5 +1,5 @@
 * folded FVF control stage with replica bias, VIN 1.5 to 2.0 V
-* I_C about 8 uA (17 uA in two-stage mode), fold 30 uA, x load 20 uA, replica 7.5 uA, replica amplifier 2 uA
+* I_C about 8 uA (17 uA in two-stage mode), fold 30 uA, x load 20 uA, replica 7.5 uA, replica amplifier 1.5 uA, two-stage sink copy 2 uA
 * replica loop crossing near 20 kHz, gm_c / C_M near 1.1 MHz in FVF mode and twice that in two-stage mode
 .subckt ldo_fvf VIN GND VOUT VSNS VREF x en nbias pbias vcasn
 
@@ -12,13 +12,15 @@ xmc2 foldr vctrl vrep vrep sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u
 
 * FOLD
 xmfa fold nbias GND GND sg13_hv_nmos w=60u l=2u ng=30 as=10.5p ad=10.2p ps=70u pd=66u $ 30 units, I_FA = 30 uA
-xmfr foldr nbias GND GND sg13_hv_nmos w=15u l=2u ng=8 as=2.9p ad=2.6p ps=19.5u pd=17u $ 7.5 units, quarter of the fold sink
+xmfr foldr nbias sfr GND sg13_hv_nmos w=29.65u l=2u ng=16 as=5.8p ad=5.1p ps=37u pd=34u $ 7.5 units as two in series at the fold sink's length, for four times the area
+xmfr2 sfr nbias GND GND sg13_hv_nmos w=29.65u l=2u ng=16 as=5.8p ad=5.1p ps=37u pd=34u $ 1.2% narrow, because a stack carries a little more than half of one device
 xmf x vcasn fold GND sg13_hv_nmos w=20u l=0.45u ng=2 as=5.1p ad=3.4p ps=26.7u pd=21.7u $ cascode, wide to keep fold low at 20 uA
 xmfrc xr vcasn foldr GND sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u $ quarter copy
 
 * X LOAD AND REPLICA SOURCE
 xmxl x pbias VIN VIN sg13_hv_pmos w=80u l=2u ng=20 as=14p ad=13.6p ps=88u pd=84u $ 20 units, I_F = 20 uA, so I_C = I_FA - I_F
-xmxr xr pbias VIN VIN sg13_hv_pmos w=20u l=2u ng=5 as=4.1p ad=3.4p ps=24.8u pd=21.4u $ 5 units, I_F / 4
+xmxr xr pbias sxr VIN sg13_hv_pmos w=39.75u l=2u ng=10 as=7.2p ad=6.8p ps=48u pd=42u $ 5 units as two in series at the x load's length, for four times the area
+xmxr2 sxr pbias VIN VIN sg13_hv_pmos w=39.75u l=2u ng=10 as=7.2p ad=6.8p ps=48u pd=42u $ 0.6% narrow for the same reason
 
 * REPLICA PASS
 xmsr vrep xr VIN VIN sg13_hv_pmos w=20u l=0.4u ng=2 as=5.1p ad=3.4p ps=26.7u pd=21.7u $ closes a quarter-scale FVF, so Mc2 carries exactly the fold difference as Mc1 does
@@ -33,18 +35,26 @@ xmc1e2 fold2 vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.
 xmc1e3 fold2 vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 xmc1e4 fold2 vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 xmsw2c fold en fold2 GND sg13_hv_nmos w=10u l=0.45u ng=2 as=2.6p ad=1.7p ps=15.3u pd=10.7u $ joins the units to the fold in two-stage mode
-xmfa2 sink2 nbias GND GND sg13_hv_nmos w=17u l=2u ng=9 as=3.2p ad=2.9p ps=22u pd=20u $ nine units, about the 8.3 uA that four units carry at the replica's density
+
+* TWO-STAGE SINK
+* The units need an extra sink of exactly I_FA - I_F, which no nbias copy gives over the corners.
+* Mc3 copies Mc2, so it carries that difference over four, and the mirror below scales it by four.
+xmc3 c3 vctrl vrep vrep sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ Mc2's unit at Mc2's gate and source
+xmc3c c3 vcasn n3 GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ xmf's density, so n3 sits at the fold's level
+xmc3s n3 VIN n3s GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u $ quarter of the sink switch, for the same drop
+xmc3d n3s c3 GND GND sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u $ low density keeps the sink saturated at the fold's 0.17 V
+xmfa2 sink2 c3 GND GND sg13_lv_nmos w=16u l=4u ng=4 as=3.1p ad=2.7p ps=25u pd=17u $ four times the diode, so the sink is I_FA - I_F
 xmsw2s fold en sink2 GND sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u $ small drain switch, so little charge reaches the fold
 
 * REPLICA AMPLIFIER
 xma1 o1d VREF sa GND sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ long and narrow, so a large Vgs keeps the pair's drains clear at VIN = 1.5 V
 xma2 o1 vrep sb GND sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xrs sa sb GND rhigh w=1u l=588u $ 800 kohm between the sources degenerates the pair to about 2 uS with no drop in DC
-xmta sa nbias GND GND sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u $ half unit, 0.5 uA a side
-xmtb sb nbias GND GND sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-xmal1 o1d o1d VIN VIN sg13_hv_pmos w=40u l=4u ng=4 as=7.5p ad=6.8p ps=48.4u pd=45.4u $ wide for a low Vsg at 0.5 uA, long against the drain-voltage offset
-xmal2 o1 o1d VIN VIN sg13_hv_pmos w=40u l=4u ng=4 as=7.5p ad=6.8p ps=48.4u pd=45.4u
-xco1 o1 GND cap_cmim w=74u l=74u $ 8 pF to ground puts the crossing near 20 kHz, so the replica loop does not pass its own supply ripple to vctrl at 100 kHz
+xrsa sa tail GND rhigh w=1u l=294u $ 400 kohm from each source to one tail, so the tail's mismatch is common mode
+xrsb sb tail GND rhigh w=1u l=294u
+xmta tail nbias GND GND sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u $ half unit, 0.25 uA a side, so the resistors drop only 0.1 V
+xmal1 o1d o1d VIN VIN sg13_hv_pmos w=40u l=8u ng=4 as=7.5p ad=6.8p ps=48.4u pd=45.4u $ wide for a low Vsg at 0.25 uA, long against mismatch and the drain-voltage offset
+xmal2 o1 o1d VIN VIN sg13_hv_pmos w=40u l=8u ng=4 as=7.5p ad=6.8p ps=48.4u pd=45.4u
+xco1 o1 GND cap_cmim w=66u l=66u $ 6.4 pF to ground puts the crossing near 20 kHz, so the replica loop does not pass its own supply ripple to vctrl at 100 kHz
 
 * LEVEL SHIFT
 xmsf VIN o1 vamp GND sg13_hv_nmos w=20u l=1u ng=2 as=5.1p ad=3.4p ps=26.7u pd=21.7u $ wide follower drops o1 by a small Vgs, so o1 stays below VIN - 0.15 V at 1.5 V
@@ -60,8 +70,14 @@ cwvr vrep GND 5f
 cwf2 fold2 GND 5f
 cws2 sink2 GND 5f
 cwxr xr GND 5f
+cwsfr sfr GND 5f
+cwsxr sxr GND 5f
 cwsa sa GND 2f
 cwsb sb GND 2f
+cwt tail GND 5f
+cwc3 c3 GND 5f
+cwn3 n3 GND 2f
+cwn3s n3s GND 2f
 cwo1 o1 GND 5f
 cwo1d o1d GND 5f
 cwva vamp GND 5f
