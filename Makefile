@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := blk_bias blk_fvf blk_stage2 blk_modecmp blk_pass
 CORNERS := tt,slow_cold,fast_hot
 
-.PHONY: all blocks test corners mismatch-trips
+.PHONY: all blocks test corners mismatch-handover
 
 # MAIN JOB AT TYPICAL
 all:
@@ -40,6 +40,6 @@ corners:
 	mkdir -p build/corners
 	$(SIGNOFF) sim $(CONFIG) stab --corner $(CORNERS) --out build/corners/signoff 2>&1 | tee build/corners/stab.log
 
-mismatch-trips:
-	mkdir -p build/mismatch-trips
-	$(SIGNOFF) sim $(CONFIG) stab --corner tt --samples 30 --out build/mismatch-trips/signoff 2>&1 | tee build/mismatch-trips/stab.log
+mismatch-handover:
+	mkdir -p build/mismatch-handover
+	$(SIGNOFF) sim benches/mismatch/handover.toml handover --corner tt --samples 10 --out build/mismatch-handover/signoff 2>&1 | tee build/mismatch-handover/handover.log

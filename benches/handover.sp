@@ -2,6 +2,8 @@ Regulator mode handover on a slow load ramp, 0 to 20 mA and back
 .include cir/ldo.sp
 .include benches/fixture.sp
 .param vdd=1.8 cload=100p
+* The ramp start stopped on a timestep too small at VREF at tt and fast_hot with the default 1 pA abstol.
+.options abstol=1e-10
 
 vin VIN 0 dc {vdd}
 xenv VIN VREF IBIAS MODE 0 bench_env

@@ -159,3 +159,63 @@ The first circuit changed the plan (the note Design as built lists how), so the 
      - startup: settle_us at every corner
 
 The reviewers also checked the zero-load case after a burst (the sensed current would have to read 64% high to hold two-stage mode), the supply rejection at 100 kHz (about 28 dB by hand), the quiescent current and the FVF margin at zero load, and could show no fault there.
+
+Review of the first circuit
+---------------------------
+
+The landed schematic was read again, with the waveforms of the whole sign-off run and short ``signoff sim`` runs at tt, fast_hot and ss, 105 C, 1.5 V. Figures in the fix column come from the whole ``signoff run`` of signoff/ldo.toml on the schematic after the fixes, unless another run is named. Nothing is drawn yet, so no figure is extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * -
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - B1
+     - C_M ran from x to VSNS, Mc1's source, so one loop closed on VSNS's side of the Tian probe and the return ratio had right-half-plane poles. The margin code folded the phase by 360 degrees. With C_M on VOUT, fast_hot at 100 pF read 44.8 deg at 0 mA and 42.3 deg at 0.9 I_dn in two-stage mode.
+     - high
+     - Fixed. C_M lands on VOUT through a zero resistor (6 kohm in FVF mode, 2 kohm with 2 pF across it in two-stage mode), and three two-stage units replace four. The margin code refuses a phase that rises more than 90 degrees above its low-frequency value. Lowest margins: 54.7 deg at 0 mA and 56.5 deg at 0.9 I_dn in two-stage mode (fast_hot, 100 pF). Not yet extracted (layout_core).
+     - stab: every point at every corner, 20 and 100 pF
+   * - B2
+     - The replica amplifier's two tails, 800 kohm apart, set about 80% of the VOUT variance (sigma 12 to 29 mV).
+     - high
+     - Fixed at tt and slow_cold. One tail with 400 kohm from each source, replica copies of four times the area, a longer amplifier mirror. ``signoff sim`` of dc with 30 samples read 1.1809 / 1.2116 V at tt and 1.1747 / 1.2069 V at slow_cold (sigma 4.6 mV at tt). At fast_hot 3 of 30 runs stop in the fallback transient near the falling trip, so the row has no value there; open in signoff/pending.
+     - dc with 30 samples at every corner (rows vout_low and vout_high)
+   * - B3
+     - The undershoot is the latency of the mode change: at tt M_MAIN carried 1.25 mA only 47 ns after the load crossed the rising trip.
+     - high
+     - Still open. The comparator decides in 8.4 to 8.7 ns (was 13), stage 2 turns on faster (N m / K of 6), and the load driver no longer steps. step_up reads 231.5 mV at tt, 206.0 mV at slow_cold and 254.6 mV at fast_hot, with 43 to 45 ns from the load crossing the trip to M_MAIN carrying 1 mA (load_trip_to_main_ns). Open in signoff/pending.
+     - step_up at every corner: undershoot_mv, load_trip_to_main_ns and trip_to_main_ns
+   * - B4
+     - The step driver's gate started at 0 V, so the load stayed at zero for 30 ns and then jumped 0.75 mA in 9 ns.
+     - medium
+     - Fixed. A standing 50 nA in the reference holds the gate just below conduction (0.5 to 0.6 uA of load, printed as load_start_ua). step_up reads edge_ns 799 and slope_ma_per_us 20.2 at every corner. The first 1% of the edge still lags the reference by 7 to 15 ns (see the note on the load driver).
+     - edge_ns and slope_ma_per_us printed by step_up, step_up_fast, step_down and handover
+   * - B5
+     - x stood only 0.089 V above the fold at 20 mA at ss, 105 C, 1.5 V, and 0.099 V at slow_cold.
+     - high
+     - Fixed on the schematic corners. N m / K is 6 (M2 at K = 8.3, mirror gain 5), so M_SUB carries about 3.2 mA of 20 mA. x_headroom_v reads 0.208 V at slow_cold (0.193 V in the lowest mismatch sample), and a scratch operating point at ss, 105 C, 1.5 V read 0.223 V. The crossing itself is not run yet (crossings in signoff/pending).
+     - dc: x_headroom_v at every corner and at the crossings
+   * - B6
+     - handover read 44.7 mV at ss, 105 C, 1.5 V, its low point in FVF mode at the ramp's start.
+     - high
+     - Not run at the crossing yet (crossings in signoff/pending). The driver of B4 is in place. At the sign-off corners handover reads 33.6 mV at tt and 31.3 mV at slow_cold, but 44.1 mV at fast_hot, where the mode change now kicks VOUT up (note on the handover at fast_hot); open in signoff/pending.
+     - handover at every corner and at the crossings
+   * - B7
+     - The nine-unit sink of the two-stage units did not follow I_FA - I_F, so load_regulation read 0.538 mV/mA at fast_hot.
+     - medium
+     - Fixed. The sink is a mirror of a copy of Mc2, so it tracks the fold difference. load_reg_mv_per_ma reads 0.044 mV/mA at tt, 0.033 at slow_cold and 0.021 at fast_hot.
+     - dc at every corner (row load_regulation)
+   * - B8
+     - ldo_pass holds 0 V sources and ldo_fvf holds the replica loop's probe, which LVS refuses.
+     - medium
+     - Not fixed yet. It is part of drawing the core (layout_core in signoff/pending).
+     - lvs of each drawn block, stab_replica on the extracted ldo_fvf
+   * - B9
+     - MODE swung to VIN and overdrove the 1.2 V domain that reads it.
+     - low
+     - Fixed. MODE comes from an inverter supplied by VOUT. handover reads mode_high_v 1.23 V at tt (``signoff sim`` of handover), and the ports table says so.
+     - ports table; mode_high_v printed by handover and blk_modecmp

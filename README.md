@@ -12,8 +12,8 @@ aarfvfregulator is a 1.2 V output-capacitorless LDO on IHP SG13G2 for an always-
 
                 +-------------+    x     +--------------------+
   VREF -------->|  ldo_fvf    |----+---->|  ldo_pass          |
-  VSNS -------->|  C_M from x |    |     |    M_SUB (x)       |
-                |  to VSNS    |    |     |    M_MAIN (mg)     |----> VOUT
+  VSNS -------->|  C_M, R_Z   |    |     |    M_SUB (x)       |
+                |  x to VOUT  |    |     |    M_MAIN (mg)     |----> VOUT
                 +-------------+    |     |    Mpd             |
                                    |     |    Ms_sub, Ms_main |
                 +-------------+    |     |                    |
@@ -32,7 +32,7 @@ The top level (cir/ldo.sp) only wires the five blocks. VSNS is joined to VOUT at
 ## Operation
 
 - FVF mode. Mc1, a common-gate LV PMOS with its source at VSNS and its gate at vctrl, carries the control current. The fold Mf passes the rest of the fold current into x, which drives M_SUB. A quarter-scale replica FVF with its own slow amplifier sets vctrl so that VOUT follows VREF.
-- Two-stage mode. M2, a scaled copy of M_SUB with its gate on x, drives an NMOS mirror that pulls mg down against an offset current. M_MAIN therefore enters from zero current only above the rising trip and is off again before the load falls back to the lower trip, which keeps the handover free of steps. Four more Mc1 units join the fold, so the loop's bandwidth and its supply rejection double where the pass devices are strong. C_M, from x to VSNS, stays a Miller capacitor in both modes.
+- Two-stage mode. M2, a copy of M_SUB at 1/8.3 with its gate on x, drives an NMOS mirror of gain 5 that pulls mg down against an offset current, so M_SUB carries about 3.2 mA of 20 mA. M_MAIN therefore enters from zero current only above the rising trip and is off again before the load falls back to the lower trip, which keeps the handover free of steps. Three more Mc1 units join the fold, with a sink copied from the replica so that VOUT does not step, and the loop's bandwidth and supply rejection rise by 1.75 where the pass devices are strong. C_M runs from x to VOUT in series with a zero resistor, 6 kohm in FVF mode and 2 kohm in two-stage mode, and stays a Miller capacitor in both modes.
 - Mode change. Ms_sub and Ms_main copy both pass currents into isns at about 1/100, so ldo_modecmp compares the whole load current with its reference in either mode. The rising trip is 0.25 to 0.35 mA and the falling trip 0.13 to 0.19 mA over the corners.
 - Force inputs. FORCE_2ST holds two-stage mode and FORCE_FVF holds FVF mode, and FORCE_2ST wins if both are high. They are for test only: they let the stability bench hold a mode on either side of the hysteresis band. Two-stage mode held below the falling trip has too little margin (27 to 35 degrees at zero load and 100 pF), so the chip must not use FORCE_2ST to pre-enable two-stage mode.
 
@@ -48,39 +48,41 @@ The top level (cir/ldo.sp) only wires the five blocks. VSNS is joined to VOUT at
 | IBIAS | input | 2 uA bias current, sunk by the IP |
 | FORCE_2ST | input | 1.2 V logic, test only, holds two-stage mode, tied to GND in normal use |
 | FORCE_FVF | input | 1.2 V logic, test only, holds FVF mode, tied to GND in normal use |
-| MODE | output | high (VIN level) in two-stage mode |
+| MODE | output | high in two-stage mode, at VOUT level for the 1.2 V domain that reads it |
 
 ## Results
 
-All figures are from the schematic, with junction areas and estimated wire loads, in the whole `signoff run signoff/ldo.toml` that `make test` makes. Nothing is drawn or extracted yet, so no row is signed off. Each value is the worst over the three corners, and the corner that gave it is named. Rows marked open stand in signoff/pending.
+All figures are from the schematic, with junction areas and estimated wire loads, in the whole `signoff run signoff/ldo.toml` unless the Run column names a `signoff sim` of one bench. Nothing is drawn or extracted yet, so no row is signed off. Each value is the worst over the three corners, and the corner that gave it is named. Rows marked open stand in signoff/pending.
 
 | Figure | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| stab.pm_0ma_deg | at least 45 deg | 46.6 (50.7 at tt) | fast_hot, 100 pF | schematic | signoff run |
-| stab.pm_100ua_deg | at least 45 deg | 69.3 | fast_hot, 100 pF | schematic | signoff run |
-| stab.pm_1ma_deg | at least 45 deg | 47.3 (49.1 at tt) | fast_hot, 20 pF | schematic | signoff run |
-| stab.pm_20ma_deg | at least 45 deg | 56.1 | fast_hot, 20 pF | schematic | signoff run |
-| stab.pm_below_fvf_deg, pm_above_fvf_deg | at least 45 deg | 70.6, 78.7 | fast_hot, 100 pF | schematic | signoff run |
-| stab.pm_below_2st_deg, pm_above_2st_deg | at least 45 deg | 50.0, 58.3 | fast_hot / slow_cold, 100 pF | schematic | signoff run |
-| stab.pm_2st_min_deg (own row) | at least 45 deg | 47.5 (49.3 at tt) | fast_hot, 20 pF | schematic | signoff run |
-| stab_replica.pm_deg | at least 45 deg | 86.8 | fast_hot | schematic | signoff run |
-| step_up.undershoot_mv | at most 250 mV | 275.5 (254.3 at tt), open | fast_hot | schematic | signoff run |
-| step_up_fast.undershoot_mv (stretch) | at most 250 mV | 391.2 | fast_hot | schematic | signoff run |
-| step_down.overshoot_mv | at most 200 mV | 114.9 | slow_cold | schematic | signoff run |
-| step_down.settle_us | at most 5 us | 2.58 | fast_hot | schematic | signoff run |
-| dc.load_reg_mv_per_ma | at most 0.5 mV/mA | 0.538 (0.222 at tt), open | fast_hot | schematic | signoff run |
-| dc.vout_min_v, mean less 3 sigma of 30 samples | at least 1.16 V | 1.103 (1.133 at tt), open | slow_cold | schematic | signoff run |
-| dc.vout_max_v, mean plus 3 sigma of 30 samples | at most 1.24 V | 1.280 (1.255 at tt), open | slow_cold | schematic | signoff run |
-| psr.psr_100k_db | at least 20 dB (25 stretch) | 24.03 | slow_cold, 1.5 V | schematic | signoff run |
-| iq.iq_ua | at most 80 uA | 73.8 | tt, 1.8 V | schematic | signoff run |
-| handover.vout_dev_mv (function_tt, function) | at most 40 mV | 33.4 at tt, 39.3 | fast_hot | schematic | signoff run |
-| handover.switches | exactly 2 | 2 | every corner | schematic | signoff run |
-| startup.settle_us | at most 50 us | 44.4 | slow_cold | schematic | signoff run |
-| startup.peak_mv | at most 200 mV | 0.008 | slow_cold | schematic | signoff run |
-| blk_modecmp.hyst_ratio (own row) | at least 1.4 | 1.66 | slow_cold | schematic | signoff run |
+| stab.pm_0ma_deg | at least 45 deg | 54.7 | fast_hot, 100 pF | schematic | signoff run |
+| stab.pm_100ua_deg | at least 45 deg | 77.7 | fast_hot, 100 pF | schematic | signoff run |
+| stab.pm_1ma_deg | at least 45 deg | 93.6 | fast_hot, 100 pF | schematic | signoff run |
+| stab.pm_20ma_deg | at least 45 deg | 95.5 | fast_hot, 100 pF | schematic | signoff run |
+| stab.pm_below_fvf_deg, pm_above_fvf_deg | at least 45 deg | 80.2, 88.1 | fast_hot, 100 pF | schematic | signoff run |
+| stab.pm_below_2st_deg, pm_above_2st_deg | at least 45 deg | 56.5, 74.7 | fast_hot, 100 pF | schematic | signoff run |
+| stab.pm_2st_min_deg (own row) | at least 45 deg | 56.5 | fast_hot, 100 pF | schematic | signoff run |
+| stab_replica.pm_deg | at least 45 deg | 85.3 | fast_hot | schematic | signoff run |
+| step_up.undershoot_mv | at most 250 mV | 254.6 (231.5 at tt), open | fast_hot | schematic | signoff run |
+| step_up_fast.undershoot_mv (stretch) | at most 250 mV | 416.1 | fast_hot | schematic | signoff run |
+| step_down.overshoot_mv | at most 200 mV | 105.4 | fast_hot | schematic | signoff run |
+| step_down.settle_us | at most 5 us | 2.31 | fast_hot | schematic | signoff run |
+| dc.load_reg_mv_per_ma | at most 0.5 mV/mA | 0.044 | tt | schematic | signoff run |
+| dc.vout_min_v, mean less 3 sigma of 30 samples | at least 1.16 V | 1.1747 at slow_cold, no value at fast_hot (3 runs stop), open | slow_cold | schematic | signoff sim of dc |
+| dc.vout_max_v, mean plus 3 sigma of 30 samples | at most 1.24 V | 1.2116 at tt, no value at fast_hot, open | tt | schematic | signoff sim of dc |
+| psr.psr_100k_db | at least 20 dB (25 stretch) | 21.4 | slow_cold, 1.5 V | schematic | signoff run |
+| iq.iq_ua | at most 80 uA | 77.0 | tt, 1.8 V | schematic | signoff run |
+| handover.vout_dev_mv (function_tt, function) | at most 40 mV | 33.6 at tt, 44.1 at fast_hot, open | fast_hot | schematic | signoff sim of handover |
+| handover.switches | exactly 2 | 2 | every corner | schematic | signoff sim of handover |
+| startup.settle_us | at most 50 us | 52.4, open | slow_cold | schematic | signoff run |
+| startup.peak_mv | at most 200 mV | 0.015 | slow_cold | schematic | signoff run |
+| blk_modecmp.hyst_ratio (own rows) | at least 1.4 | 1.55 nominal; in 30 samples a corner, 1.33, open | slow_cold | schematic | signoff run, signoff sim of blk_modecmp |
+| blk_modecmp.trip_up_ua (own row) | at most 4 uA | 4.77 in 30 samples, open | tt | schematic | signoff run |
+| blk_modecmp.trip_dn_ua (own row) | at least 1.2 uA | 1.51 in 30 samples | tt | schematic | signoff run |
 | model.undershoot_err_pct | at most 20% | not built, open | | | |
 
-The trips are 0.29 mA rising and 0.15 mA falling at tt (stab). The main idle current at zero load is 0.52 uA at tt (iq). The mean of VOUT over the mismatch samples is 1.188 to 1.191 V, and its sigma is 12 to 29 mV, which is what fails the two DC accuracy rows.
+Printed figures without a row, from the same whole run: the rising trip is 0.25 to 0.35 mA and the falling trip 0.13 to 0.19 mA over the corners (stab), x stands 0.208 V above the fold node at 20 mA at slow_cold (dc), M_MAIN carries 1 mA 43 to 45 ns after the load crosses the rising trip (step_up: load_trip_to_main_ns), and the delivered 1 us edge reads 799 ns from 10 to 90% at 20.2 mA/us (step_up: edge_ns, slope_ma_per_us). MODE reads 1.23 V in two-stage mode at tt (handover: mode_high_v).
 
 ## Sign-off
 
@@ -93,7 +95,7 @@ make        # handover and 1 us step-up benches at tt
 make test   # what CI runs: own tests, then signoff run on every configuration
 ```
 
-`make blocks` runs each block's bench at tt. `make corners` and `make mismatch-trips` are longer runs kept outside CI, and write their results to build/.
+`make blocks` runs each block's bench at tt. `make corners` and `make mismatch-handover` (the handover over 10 mismatch samples at tt) are longer runs kept outside CI, and write their results to build/.
 
 ## Repository
 
