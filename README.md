@@ -77,9 +77,9 @@ All figures are from the schematic, with junction areas and estimated wire loads
 | handover.switches | exactly 2 | 2 | every corner | schematic | signoff sim of handover |
 | startup.settle_us | at most 50 us | 52.4, open | slow_cold | schematic | signoff run |
 | startup.peak_mv | at most 200 mV | 0.015 | slow_cold | schematic | signoff run |
-| blk_modecmp.hyst_ratio (own rows) | at least 1.4 | 1.55 nominal; in 30 samples a corner, 1.33, open | slow_cold | schematic | signoff run, signoff sim of blk_modecmp |
-| blk_modecmp.trip_up_ua (own row) | at most 4 uA | 4.77 in 30 samples, open | tt | schematic | signoff run |
-| blk_modecmp.trip_dn_ua (own row) | at least 1.2 uA | 1.51 in 30 samples | tt | schematic | signoff run |
+| blk_modecmp.hyst_ratio (own rows) | at least 1.4 | 1.55 nominal; 1.33 in 30 samples a corner, open | slow_cold | schematic | signoff sim of blk_modecmp |
+| blk_modecmp.trip_up_ua (own row) | at most 4 uA | 5.08 in 30 samples a corner, open | slow_cold | schematic | signoff run |
+| blk_modecmp.trip_dn_ua (own row) | at least 1.2 uA | 1.51 in 30 samples a corner | tt | schematic | signoff sim of blk_modecmp |
 | model.undershoot_err_pct | at most 20% | not built, open | | | |
 
 Printed figures without a row, from the same whole run: the rising trip is 0.25 to 0.35 mA and the falling trip 0.13 to 0.19 mA over the corners (stab), x stands 0.208 V above the fold node at 20 mA at slow_cold (dc), M_MAIN carries 1 mA 43 to 45 ns after the load crosses the rising trip (step_up: load_trip_to_main_ns), and the delivered 1 us edge reads 799 ns from 10 to 90% at 20.2 mA/us (step_up: edge_ns, slope_ma_per_us). MODE reads 1.23 V in two-stage mode at tt (handover: mode_high_v).
