@@ -78,7 +78,7 @@ All figures are from the schematic, with junction areas and estimated wire loads
 | startup.settle_us | at most 50 us | 52.4, open | slow_cold | schematic | signoff run |
 | startup.peak_mv | at most 200 mV | 0.015 | slow_cold | schematic | signoff run |
 | blk_modecmp.hyst_ratio (own rows) | at least 1.4 | 1.55 nominal; 1.33 in 30 samples a corner, open | slow_cold | schematic | signoff sim of blk_modecmp |
-| blk_modecmp.trip_up_ua (own row) | at most 4 uA | 5.08 in 30 samples a corner, open | slow_cold | schematic | signoff run |
+| blk_modecmp.trip_up_ua (own row) | at most 4 uA | 5.08 in 30 samples a corner, open | slow_cold | schematic | signoff sim of blk_modecmp |
 | blk_modecmp.trip_dn_ua (own row) | at least 1.2 uA | 1.51 in 30 samples a corner | tt | schematic | signoff sim of blk_modecmp |
 | model.undershoot_err_pct | at most 20% | not built, open | | | |
 
