@@ -16,8 +16,8 @@ iload 0 reference dc 0
 
 .control
 set filetype=ascii
-save i(vin) i(v.xldo.xpass.vmain)
+save i(vin)
 tran 10n 100u 0 50n
-write iq.raw i(vin) i(v.xldo.xpass.vmain)
+write iq.raw i(vin)
 .endc
 .end

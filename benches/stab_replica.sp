@@ -1,18 +1,30 @@
-Replica bias loop stability, Tian probe at vprobe_rep
-.include cir/ldo.sp
+Replica bias loop stability, Tian probe between the FVF block's pins vamp and vctrl
+.include cir/ldo_bias.sp
+.include cir/ldo_fvf.sp
+.include cir/ldo_stage2.sp
+.include cir/ldo_modecmp.sp
+.include cir/ldo_pass.sp
 .include benches/fixture.sp
 .param vdd=1.8 cload=100p
 
 vin VIN 0 dc {vdd}
 xenv VIN VREF IBIAS MODE 0 bench_env
-xldo VIN 0 VOUT VSNS VREF IBIAS FORCE_2ST 0 MODE ldo
+* THE REGULATOR, FROM ITS BLOCKS
+* The instances of the top level (ldo), except that vamp and vctrl, which the top level joins,
+* are two nets here with the probe between them.
+xbias VIN 0 IBIAS VOUT nbias pbias vcasn ldo_bias
+xfvf VIN 0 VOUT VSNS VREF x en enb nbias pbias vcasn vamp vctrl ldo_fvf
+xstage2 VIN 0 x mg enb nbias pbias ldo_stage2
+xmodecmp VIN 0 VOUT isns nbias pbias FORCE_2ST 0 en enb MODE ldo_modecmp
+xpass VIN 0 VOUT x mg isns ldo_pass
 vforce2st FORCE_2ST 0 dc 0
 vsense VSNS VOUT dc 0
 cload VOUT 0 {cload}
 
 * TIAN PROBE
-* vprobe_rep inside the FVF block runs from vamp (positive) to vctrl, and the current goes into vamp.
-iprobe 0 xldo.xfvf.vamp dc 0 ac 0
+* vprobe runs from vamp (positive) to vctrl, and the current goes into vamp.
+vprobe vamp vctrl dc 0 ac 0
+iprobe 0 vamp dc 0 ac 0
 
 * LOAD
 vload VOUT load dc 0
@@ -30,18 +42,18 @@ while k < 2
     alter vforce2st dc = 1.2
     alter iload dc = 2m
   end
-  save v(xldo.xfvf.vamp) i(v.xldo.xfvf.vprobe_rep) v(mode) v(vout)
+  save v(vamp) i(vprobe) v(mode) v(vout)
   op
   write replica_op_{$point}.raw v(mode) v(vout)
-  save v(xldo.xfvf.vamp) i(v.xldo.xfvf.vprobe_rep)
+  save v(vamp) i(vprobe)
   alter iprobe acmag = 0
-  alter v.xldo.xfvf.vprobe_rep acmag = 1
+  alter vprobe acmag = 1
   ac dec 20 10 1g
-  write replica_{$point}_v.raw v(xldo.xfvf.vamp) i(v.xldo.xfvf.vprobe_rep)
-  alter v.xldo.xfvf.vprobe_rep acmag = 0
+  write replica_{$point}_v.raw v(vamp) i(vprobe)
+  alter vprobe acmag = 0
   alter iprobe acmag = 1
   ac dec 20 10 1g
-  write replica_{$point}_i.raw v(xldo.xfvf.vamp) i(v.xldo.xfvf.vprobe_rep)
+  write replica_{$point}_i.raw v(vamp) i(vprobe)
   let k = k + 1
 end
 .endc

@@ -31,8 +31,8 @@ write step_up_trip.raw i(vload) v(mode) v(vout)
 * STEP
 alterparam step_on=1
 reset
-save v(vout) v(mode) i(vload) i(vlref) i(v.xldo.xpass.vmain)
+save v(vout) v(mode) i(vload) i(vlref)
 tran 1n 30u 0 2n
-write step_up.raw v(vout) v(mode) i(vload) i(vlref) i(v.xldo.xpass.vmain)
+write step_up.raw v(vout) v(mode) i(vload) i(vlref)
 .endc
 .end

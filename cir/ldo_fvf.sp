@@ -1,7 +1,7 @@
 * folded FVF control stage with replica bias, VIN 1.5 to 2.0 V
 * I_C about 8 uA (14 uA in two-stage mode), fold 30 uA, x load 20 uA, replica 7.5 uA, replica amplifier 1.5 uA, two-stage sink copy 2 uA
 * replica loop crossing near 20 kHz, gm_c / C_M near 1.1 MHz in FVF mode and 1.75 times that in two-stage mode
-.subckt ldo_fvf VIN GND VOUT VSNS VREF x en enb nbias pbias vcasn
+.subckt ldo_fvf VIN GND VOUT VSNS VREF x en enb nbias pbias vcasn vamp vctrl
 
 * CONTROL PAIR
 xmc1a fold vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ four units carry I_C = 10 uA at gm/I near 6, so x slews at I_C / C_M against a smaller C_M
@@ -66,29 +66,6 @@ xco1 o1 GND cap_cmim w=66u l=66u $ 6.4 pF to ground puts the crossing near 20 kH
 * LEVEL SHIFT
 xmsf VIN o1 vamp GND sg13_hv_nmos w=20u l=1u ng=2 as=5.1p ad=3.4p ps=26.7u pd=21.7u $ wide follower drops o1 by a small Vgs, so o1 stays below VIN - 0.15 V at 1.5 V
 xmsfb vamp nbias GND GND sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
-vprobe_rep vamp vctrl 0
 xcv vctrl GND cap_cmim w=73u l=73u $ 8 pF holds Mc1's gate against steps on VSNS and the units' switching
 
-* WIRE LOADS
-cwx x GND 20f
-cwf fold GND 10f
-cwfr foldr GND 5f
-cwvr vrep GND 5f
-cwf2 fold2 GND 5f
-cws2 sink2 GND 5f
-cwxr xr GND 5f
-cwsfr sfr GND 5f
-cwsxr sxr GND 5f
-cwsa sa GND 2f
-cwsb sb GND 2f
-cwt tail GND 5f
-cwc3 c3 GND 5f
-cwn3 n3 GND 2f
-cwn3s n3s GND 2f
-cwo1 o1 GND 5f
-cwo1d o1d GND 5f
-cwva vamp GND 5f
-cwvc vctrl GND 10f
-cwz cmz GND 10f
-cwy cmy GND 10f
 .ends ldo_fvf

@@ -3,20 +3,14 @@
 .subckt ldo_pass VIN GND VOUT x mg isns
 
 * SUBSIDIARY PASS
-vsub VOUT dsub 0
-xmsub dsub x VIN VIN sg13_hv_pmos w=600u l=0.4u ng=60 as=108p ad=102p ps=1226u pd=1206u $ 0.75 mA per 100 um at slow_cold with x at 0.35 V, 2x over its 2.5 mA share
+xmsub VOUT x VIN VIN sg13_hv_pmos w=600u l=0.4u ng=60 as=108p ad=102p ps=1226u pd=1206u $ 0.75 mA per 100 um at slow_cold with x at 0.35 V, 2x over its 2.5 mA share
 
 * MAIN PASS
-vmain VOUT dmain 0
-xmmain dmain mg VIN VIN sg13_hv_pmos w=2500u l=0.4u ng=250 as=430p ad=425p ps=5090u pd=5020u $ 1.4 mA per 100 um at slow_cold with mg at 0.15 V, 2x over 18 mA
+xmmain VOUT mg VIN VIN sg13_hv_pmos w=2500u l=0.4u ng=250 as=430p ad=425p ps=5090u pd=5020u $ 1.4 mA per 100 um at slow_cold with mg at 0.15 V, 2x over 18 mA
 xmpd mg mg VIN VIN sg13_hv_pmos w=250u l=0.4u ng=25 as=44.2p ad=42.5p ps=276u pd=270u $ N = 10, so Mpd's gm keeps the mg pole above the two-stage crossing
 
 * LOAD SENSE
 xmss isns x VIN VIN sg13_hv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u $ Ks = 100 against M_SUB
 xmsm isns mg VIN VIN sg13_hv_pmos w=25u l=0.4u ng=3 as=5.4p ad=4.3p ps=37u pd=33u $ Ks = 100 against M_MAIN
 
-* WIRE LOADS
-cwx x GND 50f
-cwmg mg GND 100f
-cwis isns GND 10f
 .ends ldo_pass

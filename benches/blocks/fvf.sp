@@ -17,7 +17,7 @@ visns isns 0 0.7
 iload VOUT 0 0
 cload VOUT 0 100p
 xbias VIN 0 IBIAS VOUT nbias pbias vcasn ldo_bias
-xfvf VIN 0 VOUT VREF x en nbias pbias vcasn ldo_fvf
+xfvf VIN 0 VOUT VOUT VREF x en enb nbias pbias vcasn vctrl vctrl ldo_fvf
 xstage2 VIN 0 x mg enb nbias pbias ldo_stage2
 xpass VIN 0 VOUT x mg isns ldo_pass
 
@@ -28,7 +28,7 @@ meas dc vout_2ma_v find v(vout) at=2m
 meas dc x_0ma_v find v(x) at=0
 meas dc x_2ma_v find v(x) at=2m
 meas dc vrep_v find v(xfvf.vrep) at=0
-meas dc vctrl_v find v(xfvf.vctrl) at=0
+meas dc vctrl_v find v(vctrl) at=0
 let fvf_reg_mv_per_ma = (vout_0ma_v-vout_2ma_v)*1e3/2
 print fvf_reg_mv_per_ma
 .endc

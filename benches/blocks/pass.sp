@@ -11,18 +11,29 @@ visns isns 0 1.0
 xpass VIN 0 VOUT x mg isns ldo_pass
 
 .control
+* One pass device at a time: the block has one VOUT pin, so the other device's gate is held at VIN.
+* Each op makes a new plot, so each figure is printed before the next op.
 op
-let sub_ma = -i(v.xpass.vsub)*1e3
-let main_ma = -i(v.xpass.vmain)*1e3
-let sense_ratio = (-i(v.xpass.vsub)-i(v.xpass.vmain))/i(visns)
-print sub_ma main_ma sense_ratio
-let vmg_off = v(vin)
-let vx_light = v(vin)-0.75
-alter vmg = $&vmg_off
-alter vx = $&vx_light
+let vgate_off = v(vin)
+set gate_off = "$&vgate_off"
+alter vmg = $gate_off
 op
-let sub_light_ua = -i(v.xpass.vsub)*1e6
-let sense_ratio_light = -i(v.xpass.vsub)/i(visns)
+let sub_ma = i(vout)*1e3
+let sense_ratio_sub = i(vout)/i(visns)
+print sub_ma sense_ratio_sub
+alter vx = $gate_off
+alter vmg = 0.15
+op
+let main_ma = i(vout)*1e3
+let sense_ratio_main = i(vout)/i(visns)
+print main_ma sense_ratio_main
+let vx_light = $gate_off - 0.75
+set x_light = "$&vx_light"
+alter vmg = $gate_off
+alter vx = $x_light
+op
+let sub_light_ua = i(vout)*1e6
+let sense_ratio_light = i(vout)/i(visns)
 print sub_light_ua sense_ratio_light
 .endc
 .end

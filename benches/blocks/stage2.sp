@@ -17,18 +17,22 @@ xstage2 VIN 0 x mg enb nbias pbias ldo_stage2
 xpass VIN 0 VOUT x mg isns ldo_pass
 
 .control
+* The pass block has one VOUT pin, so M_MAIN's current is the difference of two sweeps of x:
+* stage 2 off (enb at VIN, M_SUB alone) and stage 2 on.
+op
+let vgate_off = v(vin)
+set gate_off = "$&vgate_off"
+alter venb = $gate_off
 dc vx 1.3 0.5 -0.005
-let isub = -i(v.xpass.vsub)
-let imain = -i(v.xpass.vmain)
+set off_plot = $curplot
+alter venb = 0
+dc vx 1.3 0.5 -0.005
+let isub = {$off_plot}.i(vout)
+let imain = i(vout) - {$off_plot}.i(vout)
 meas dc entry_sub find isub when imain=0.1m
 meas dc main_at_2ma_sub find imain when isub=2m
 let entry_sub_ma = entry_sub*1e3
 let gain_at_2ma = main_at_2ma_sub/2m
 print entry_sub_ma gain_at_2ma
-let venb_off = v(vin)
-alter venb = $&venb_off
-op
-let idle_main_ua = -i(v.xpass.vmain)*1e6
-print idle_main_ua
 .endc
 .end
