@@ -6,8 +6,12 @@ CONFIG := signoff/ldo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := blk_bias blk_fvf blk_stage2 blk_modecmp blk_pass
 CORNERS := tt,slow_cold,fast_hot
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+LAYOUT_SCRIPTS := $(filter-out layout/view.py,$(wildcard layout/*.py))
+GDS := $(patsubst layout/%.py,build/layout/%.gds,$(LAYOUT_SCRIPTS))
 
-.PHONY: all blocks test corners mismatch-handover
+.PHONY: all blocks layout layout-pictures test corners mismatch-handover
 
 # MAIN JOB AT TYPICAL
 all:
@@ -21,10 +25,24 @@ all:
 blocks:
 	$(SIGNOFF) sim $(CONFIG) $(BLOCK_BENCHES) --corner tt
 
+# LAYOUT
+# One script per drawn block. The GDS stays in build/ and is never committed.
+layout: $(GDS)
+
+build/layout/%.gds: layout/%.py
+	mkdir -p build/layout
+	$(KLAYOUT) -r $< -rd out=$@
+
+layout-pictures: $(GDS)
+	for gds in $(GDS); do \
+		$(KLAYOUT) -r layout/view.py -rd gds=$$gds -rd png=doc/layout_$$(basename $$gds .gds).png || exit 1; \
+	done
+
 # CI
 # A failing run does not stop the ones after it, so that the log shows all of them.
 test:
 	tests/run
+	$(MAKE) layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@status=0; \

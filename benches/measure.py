@@ -385,13 +385,14 @@ def steps(folder, name, main_trip):
         sweep = read_raw(Path(folder) / f"{name}_trip.raw")
         trip = trip_current(vector(sweep, "i(vload)"), vector(sweep, "v(mode)"), vector(sweep, "v(vout)"), True)
         figure("trip_ma", trip * 1e3)
-        # M_MAIN's current can't be probed once the pass block is extracted (one VOUT pin, devices
-        # renumbered), so the decision is timed to MODE.
         mode = [time for time in transitions(t, vector(plot, "v(mode)"), vout) if time >= edge]
+        main = [time for time in crossings(t, np.abs(vector(plot, "i(vmain)")), 1e-3, 1) if time >= edge]
         tripped = [time for time in crossings(t, load, trip, 1) if time >= edge]
-        if not mode or not tripped:
-            raise MeasureError("after the edge the load never reached the trip, or MODE never rose")
+        if not mode or not main or not tripped:
+            raise MeasureError("after the edge the load never reached the trip, MODE never rose, or M_MAIN never reached 1 mA")
         figure("load_trip_to_mode_ns", (mode[0] - tripped[0]) * 1e9)
+        figure("trip_to_main_ns", (main[0] - mode[0]) * 1e9)
+        figure("load_trip_to_main_ns", (main[0] - tripped[0]) * 1e9)
 
 def dc(folder):
     sweeps = [read_raw(Path(folder) / f"dc_{name}.raw") for name in ("up", "down")]

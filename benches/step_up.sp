@@ -1,11 +1,23 @@
 Regulator load step from 0 to 20 mA with a 1 us edge
-.include cir/ldo.sp
+.include cir/ldo_bias.sp
+.include cir/ldo_fvf.sp
+.include cir/ldo_stage2.sp
+.include cir/ldo_modecmp.sp
+.include cir/ldo_pass.sp
 .include benches/fixture.sp
 .param vdd=1.8 cload=100p
 
 vin VIN 0 dc {vdd}
 xenv VIN VREF IBIAS MODE 0 bench_env
-xldo VIN 0 VOUT VSNS VREF IBIAS 0 0 MODE ldo
+* THE REGULATOR, FROM ITS BLOCKS
+* The instances of the top level (ldo), except that M_MAIN's drain pin reaches VOUT through vmain,
+* so that the time to M_MAIN conducting can be read.
+xbias VIN 0 IBIAS VOUT nbias pbias vcasn ldo_bias
+xfvf VIN 0 VOUT VSNS VREF x en enb nbias pbias vcasn vctrl vctrl ldo_fvf
+xstage2 VIN 0 x mg enb nbias pbias ldo_stage2
+xmodecmp VIN 0 VOUT isns nbias pbias 0 0 en enb MODE ldo_modecmp
+xpass VIN 0 VOUT VMAIN x mg isns ldo_pass
+vmain VOUT VMAIN dc 0
 vsense VSNS VOUT dc 0
 cload VOUT 0 {cload}
 
@@ -31,8 +43,8 @@ write step_up_trip.raw i(vload) v(mode) v(vout)
 * STEP
 alterparam step_on=1
 reset
-save v(vout) v(mode) i(vload) i(vlref)
+save v(vout) v(mode) i(vload) i(vlref) i(vmain)
 tran 1n 30u 0 2n
-write step_up.raw v(vout) v(mode) i(vload) i(vlref)
+write step_up.raw v(vout) v(mode) i(vload) i(vlref) i(vmain)
 .endc
 .end

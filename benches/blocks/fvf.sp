@@ -19,7 +19,7 @@ cload VOUT 0 100p
 xbias VIN 0 IBIAS VOUT nbias pbias vcasn ldo_bias
 xfvf VIN 0 VOUT VOUT VREF x en enb nbias pbias vcasn vctrl vctrl ldo_fvf
 xstage2 VIN 0 x mg enb nbias pbias ldo_stage2
-xpass VIN 0 VOUT x mg isns ldo_pass
+xpass VIN 0 VOUT VOUT x mg isns ldo_pass
 
 .control
 dc iload 0 2m 0.1m

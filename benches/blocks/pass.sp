@@ -8,7 +8,7 @@ vout VOUT 0 1.2
 vx x 0 0.35
 vmg mg 0 0.15
 visns isns 0 1.0
-xpass VIN 0 VOUT x mg isns ldo_pass
+xpass VIN 0 VOUT VOUT x mg isns ldo_pass
 
 .control
 * One pass device at a time: the block has one VOUT pin, so the other device's gate is held at VIN.

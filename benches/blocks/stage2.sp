@@ -14,7 +14,7 @@ vx x 0 1.2
 visns isns 0 0.7
 xbias VIN 0 IBIAS VOUT nbias pbias vcasn ldo_bias
 xstage2 VIN 0 x mg enb nbias pbias ldo_stage2
-xpass VIN 0 VOUT x mg isns ldo_pass
+xpass VIN 0 VOUT VOUT x mg isns ldo_pass
 
 .control
 * The pass block has one VOUT pin, so M_MAIN's current is the difference of two sweeps of x:
