@@ -19,14 +19,17 @@ xpass VIN 0 VOUT VOUT x mg isns ldo_pass
 .control
 * The pass block has one VOUT pin, so M_MAIN's current is the difference of two sweeps of x:
 * stage 2 off (enb at VIN, M_SUB alone) and stage 2 on.
+* The sweep starts 0.2 V below VIN, where M_SUB is still off at every corner and supply.
 op
 let vgate_off = v(vin)
 set gate_off = "$&vgate_off"
+let vx_start = vgate_off - 0.2
+set x_start = "$&vx_start"
 alter venb = $gate_off
-dc vx 1.3 0.5 -0.005
+dc vx $x_start 0.5 -0.005
 set off_plot = $curplot
 alter venb = 0
-dc vx 1.3 0.5 -0.005
+dc vx $x_start 0.5 -0.005
 let isub = {$off_plot}.i(vout)
 let imain = i(vout) - {$off_plot}.i(vout)
 meas dc entry_sub find isub when imain=0.1m
