@@ -1,6 +1,6 @@
 * common-source second stage, on in two-stage mode only
-* M_MAIN carries N (m I_M2 - I_off) with N = 10, m = 5, K = 8.3, I_off = 270 uA
-* N m / K = 6, and the main path enters from zero at an M_SUB current of about 0.45 mA, above the rising trip
+* M_MAIN carries N (m I_M2 - I_off) with N = 10, m = 5, K = 8.3, I_off = 300 uA
+* N m / K = 6. M_MAIN reaches 0.1 mA at an M_SUB current of 0.38 to 0.46 mA over the corners, above the rising trip
 .subckt ldo_stage2 VIN GND x mg enb nbias pbias
 
 * COPY OF M_SUB
@@ -13,7 +13,7 @@ xmnk d2 enb GND GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 xmn2 mg d2 GND GND sg13_hv_nmos w=100u l=0.45u ng=20 as=17.5p ad=17p ps=110u pd=105u $ m = 5
 
 * OFFSET CURRENT
-xmoff soff pbias VIN VIN sg13_hv_pmos w=1080u l=2u ng=270 as=180p ad=178p ps=1118u pd=1102u $ 270 pbias units, so M_MAIN enters at 0.45 mA of M_SUB, off at both trips, and mg is pulled up fast on a falling load
+xmoff soff pbias VIN VIN sg13_hv_pmos w=1200u l=2u ng=300 as=200p ad=198p ps=1242u pd=1224u $ 300 pbias units. M2 sees more drain voltage than M_SUB at 2.0 V, so the entry falls there, and 270 let M_MAIN join at the rising trip
 xmoffsw mg enb soff VIN sg13_hv_pmos w=20u l=0.4u ng=2 as=5.1p ad=3.4p ps=26.7u pd=21.7u $ enable switch
 
 * IDLE KEEPER
