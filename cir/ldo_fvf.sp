@@ -56,8 +56,8 @@ xmsw2s fold en sink2 GND sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.7
 * REPLICA AMPLIFIER
 xma1 o1d VREF sa GND sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ long and narrow, so a large Vgs keeps the pair's drains clear at VIN = 1.5 V
 xma2 o1 vrep sb GND sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xrsa sa tail GND rhigh w=1u l=294u $ 400 kohm from each source to one tail, so the tail's mismatch is common mode
-xrsb sb tail GND rhigh w=1u l=294u
+xrsa sa tail GND rhigh w=1u l=146.39u b=1 $ 400 kohm from each source to one tail, so the tail's mismatch is common mode
+xrsb sb tail GND rhigh w=1u l=146.39u b=1
 xmta tail nbias GND GND sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u $ half unit, 0.25 uA a side, so the resistors drop only 0.1 V
 xmal1 o1d o1d VIN VIN sg13_hv_pmos w=40u l=8u ng=4 as=7.5p ad=6.8p ps=48.4u pd=45.4u $ wide for a low Vsg at 0.25 uA, long against mismatch and the drain-voltage offset
 xmal2 o1 o1d VIN VIN sg13_hv_pmos w=40u l=8u ng=4 as=7.5p ad=6.8p ps=48.4u pd=45.4u

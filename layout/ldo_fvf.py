@@ -1,0 +1,296 @@
+import pya
+
+# Matched groups, each of one unit size, dummies at the row ends:
+#   control pair   Mc1 (xmc1a..d), its two-stage units (xmc1e1..e3), Mc2 and Mc3, LV PMOS 2u/4u
+#                  in three rows. Mc1 sits at the four corners around Mc2, so both share one centroid.
+#   fold sink      xmfa against the replica stack xmfr/xmfr2, HV NMOS 2u/2u, four rows point-mirrored
+#                  about the array centre, with xmfr and xmfr2 swapped in the mirrored rows.
+#   x load         xmxl against xmxr/xmxr2, HV PMOS 4u/2u, arranged like the fold sink.
+#   replica pair   xma1/xma2 as two 1u/8u fingers each, ABBA.
+#   replica loads  xmal1/xmal2, HV PMOS 10u/8u, ABBA over BAAB.
+# Every row routes its sources and drains down to Metal2 tracks and its gates up to Metal2 tracks.
+# The tracks run right to a channel of one Metal3 column per net. Metal4 carries the resistor
+# terminals and the capacitor plates to the channel. The MIM capacitors sit over the rows.
+
+LAYOUT = pya.Layout()
+LAYOUT.dbu = 0.001
+LAYOUT.technology_name = "sg13g2"
+TOP = LAYOUT.create_cell("ldo_fvf")
+
+LAYERS = {
+    "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
+    "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+}
+MOS = {
+    "lvp": ("pmos", "sg13_lv_pmos"), "lvn": ("nmos", "sg13_lv_nmos"),
+    "hvp": ("pmosHV", "sg13_hv_pmos"), "hvn": ("nmosHV", "sg13_hv_nmos"),
+}
+TRACK_PITCH = 0.7
+COLUMN_PITCH = 0.8
+PORTS = "VIN GND VOUT VSNS VREF x en enb nbias pbias vcasn vamp vctrl".split()
+
+tracks = []      # (net, y, x_left) on Metal2
+tie_ends = []    # (net, y, x_right) on Metal1
+m4_lines = []    # (net, y, x) on Metal4
+wells = []
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(name, x1, y1, x2, y2, cell=TOP):
+    cell.shapes(LAYOUT.layer(*LAYERS[name])).insert(
+        pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def pcell(name, **params):
+    return LAYOUT.create_cell(name, "SG13_dev", params)
+
+
+def place(cell, x, y):
+    TOP.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+
+def via(x, y, bottom, top, columns=1, rows=1):
+    place(pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows), x, y)
+    # The stack's inner pads of one via are under the minimum metal area, so they are widened.
+    if bottom in METALS and top in METALS:
+        for name in METALS[METALS.index(bottom) + 1:METALS.index(top)]:
+            box(name, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+# DEVICE ROWS
+
+def mos(kind, w, l, drain, gate, source):
+    return {"kind": kind, "w": w, "l": l, "d": drain, "g": gate, "s": source}
+
+
+def row(y_base, x0, units, tie=None, well=None, tgo=False, gap=0.7):
+    down = []
+    up = []
+    for unit in units:
+        for net in (unit["s"], unit["d"]):
+            if net not in down:
+                down.append(net)
+        if unit["g"] not in up:
+            up.append(unit["g"])
+    down_y = {net: y_base + 0.5 + k * TRACK_PITCH for k, net in enumerate(down)}
+    y0 = y_base + 0.5 + len(down) * TRACK_PITCH + 0.5
+    height = max(unit["w"] for unit in units)
+    up_y = {net: y0 + height + 1.2 + k * TRACK_PITCH for k, net in enumerate(up)}
+
+    x = x0
+    left = {}
+    for unit in units:
+        name, model = MOS[unit["kind"]]
+        w, l = unit["w"], unit["l"]
+        place(pcell(name, w=um(w), l=um(l), ng="1", model=model), x, y0)
+        active = l + 0.68
+        for net, px in ((unit["s"], x + 0.15), (unit["d"], x + active - 0.15)):
+            box("Metal1", px - 0.08, down_y[net], px + 0.08, y0 + 0.5)
+            via(px, down_y[net], "Metal1", "Metal2")
+            left.setdefault((net, down_y[net]), px)
+        gx = x + 0.34 + l / 2
+        box("GatPoly", x + 0.34, y0 + w, x + 0.34 + l, y0 + w + 0.65)
+        via(gx, y0 + w + 0.45, "GatPoly", "Metal1")
+        box("Metal1", gx - 0.1, y0 + w + 0.45, gx + 0.1, up_y[unit["g"]])
+        via(gx, up_y[unit["g"]], "Metal1", "Metal2")
+        left.setdefault((unit["g"], up_y[unit["g"]]), gx)
+        x += active + gap
+    x_end = x - gap
+
+    for (net, y), x_left in left.items():
+        tracks.append((net, y, x_left))
+    if tgo:
+        box("ThickGateOx", x0 - 0.7, y0 - 0.7, x_end + 0.7, y0 + height + 0.7)
+    top = max(up_y.values()) + 0.6
+    if tie:
+        net, kind = tie
+        place(pcell(kind, w=um(snap(x_end - x0)), l="1u"), x0, top + 0.3)
+        tie_ends.append((net, top + 0.8, x_end))
+        top += 2.0
+    if well:
+        wells.append((well, x0 - 0.8, y0 - 0.8, x_end + 0.8, top - 0.3))
+    return top + 0.4, x_end
+
+
+def mirrored(pattern, swap):
+    return [swap.get(unit, unit) for unit in reversed(pattern)]
+
+
+X0 = 8.0
+y = 0.0
+rows_end = []
+
+
+def add(units, **options):
+    global y
+    y, x_end = row(y, options.pop("x0", X0), units, **options)
+    rows_end.append(x_end)
+
+
+ptap = ("GND", "ptap1")
+
+# LV NMOS: two-stage sink mirror
+F = mos("lvn", 4, 4, "sink2", "c3", "GND")
+add([mos("lvn", 4, 4, "GND", "GND", "GND"), F, F, mos("lvn", 4, 4, "n3s", "c3", "GND"), F,
+     mos("lvn", 4, 4, "GND", "GND", "GND")], tie=ptap)
+
+# HV NMOS: cascodes and switches
+add([mos("hvn", 10, 0.45, "x", "vcasn", "fold"), mos("hvn", 10, 0.45, "x", "vcasn", "fold"),
+     mos("hvn", 5, 0.45, "xr", "vcasn", "foldr"),
+     mos("hvn", 5, 0.45, "fold", "en", "fold2"), mos("hvn", 5, 0.45, "fold", "en", "fold2"),
+     mos("hvn", 4, 0.45, "fold", "en", "sink2"),
+     mos("hvn", 2, 0.45, "c3", "vcasn", "n3"), mos("hvn", 1, 0.45, "n3", "VIN", "n3s")],
+    tie=ptap, tgo=True)
+
+# HV NMOS: replica pair ABBA, tail, level shift
+A = mos("hvn", 1, 8, "o1d", "VREF", "sa")
+B = mos("hvn", 1, 8, "o1", "vrep", "sb")
+DUMMY_PAIR = mos("hvn", 1, 8, "GND", "GND", "GND")
+add([DUMMY_PAIR, A, B, B, A, DUMMY_PAIR, mos("hvn", 1, 2, "tail", "nbias", "GND"),
+     mos("hvn", 2, 2, "vamp", "nbias", "GND"),
+     mos("hvn", 10, 1, "VIN", "o1", "vamp"), mos("hvn", 10, 1, "VIN", "o1", "vamp")],
+    tie=ptap, tgo=True)
+
+# HV NMOS: fold sink xmfa (A) against xmfr (R) and xmfr2 (S)
+SINK = {"A": mos("hvn", 2, 2, "fold", "nbias", "GND"),
+        "R": mos("hvn", 1.975, 2, "foldr", "nbias", "sfr"),
+        "S": mos("hvn", 1.975, 2, "sfr", "nbias", "GND"),
+        "D": mos("hvn", 2, 2, "GND", "GND", "GND")}
+sink_rows = ["ARASARASARASARA", "RASARASARASARAS"]
+sink_rows += [mirrored(pattern, {"R": "S", "S": "R"}) for pattern in reversed(sink_rows)]
+for pattern in sink_rows:
+    add([SINK[key] for key in ["D", *pattern, "D"]], tie=ptap, tgo=True)
+
+# LV PMOS: control pair, Mc2 at the centre of Mc1's four units
+unit_pitch = 4 + 0.68 + 0.7
+a = mos("lvp", 2, 4, "fold", "vctrl", "VSNS")
+e = mos("lvp", 2, 4, "fold2", "vctrl", "VSNS")
+dummy_sense = mos("lvp", 2, 4, "VSNS", "VSNS", "VSNS")
+dummy_replica = mos("lvp", 2, 4, "vrep", "vrep", "vrep")
+y += 0.8
+add([dummy_sense, a, e, e, a, dummy_sense], tie=("VSNS", "ntap1"), well="VSNS")
+add([dummy_replica, mos("lvp", 2, 4, "c3", "vctrl", "vrep"), mos("lvp", 2, 4, "foldr", "vctrl", "vrep"),
+     dummy_replica, dummy_replica], x0=X0 + unit_pitch / 2, tie=("vrep", "ntap1"), well="vrep")
+add([dummy_sense, a, e, dummy_sense, a, dummy_sense], tie=("VSNS", "ntap1"), well="VSNS")
+
+# HV PMOS: one VIN well from here up
+ntap = ("VIN", "ntap1")
+y += 1.5
+vin_well_bottom = y
+add([mos("hvp", 10, 0.4, "vrep", "xr", "VIN"), mos("hvp", 10, 0.4, "vrep", "xr", "VIN"),
+     mos("hvp", 10, 0.4, "cmy", "enb", "VOUT"), mos("hvp", 10, 0.4, "cmy", "enb", "VOUT"),
+     mos("hvp", 10, 0.4, "cmy", "enb", "VOUT"), mos("hvp", 10, 0.4, "cmy", "enb", "VOUT")],
+    tie=ntap, tgo=True)
+
+# HV PMOS: x load xmxl (L) against xmxr (R) and xmxr2 (S)
+LOAD = {"L": mos("hvp", 4, 2, "x", "pbias", "VIN"),
+        "R": mos("hvp", 3.975, 2, "xr", "pbias", "sxr"),
+        "S": mos("hvp", 3.975, 2, "sxr", "pbias", "VIN"),
+        "D": mos("hvp", 4, 2, "VIN", "VIN", "VIN")}
+load_rows = ["LRLSLRLSLR", "SLRLSLRLSL"]
+load_rows += [mirrored(pattern, {"R": "S", "S": "R"}) for pattern in reversed(load_rows)]
+for pattern in load_rows:
+    add([LOAD[key] for key in ["D", *pattern, "D"]], tie=ntap, tgo=True)
+
+# HV PMOS: replica amplifier loads xmal1 (P) and xmal2 (Q)
+AMP = {"P": mos("hvp", 10, 8, "o1d", "o1d", "VIN"), "Q": mos("hvp", 10, 8, "o1", "o1d", "VIN"),
+       "D": mos("hvp", 10, 8, "VIN", "VIN", "VIN")}
+for pattern in ("DPQQPD", "DQPPQD"):
+    add([AMP[key] for key in pattern], tie=ntap, tgo=True)
+wells.append(("VIN", X0 - 1.2, vin_well_bottom, max(rows_end) + 1.2, y))
+
+for net, x1, y1, x2, y2 in wells:
+    box("NWell", x1, y1, x2, y2)
+rows_top = y
+
+# RESISTORS
+# Each terminal drops on Metal1 to a Metal4 line of its own height, so no two lines meet.
+
+
+def resistor(kind, length, bends, x, y_body, ends):
+    cell = pcell(kind, w="1u", l=um(length), b=str(bends), model=kind)
+    place(cell, x, y_body)
+    pins = sorted(pya.Region(cell.begin_shapes_rec(LAYOUT.layer(8, 2))).each(),
+                  key=lambda p: (round(p.bbox().center().y / 1000), p.bbox().center().x))
+    for polygon, (net, y_line) in zip(pins, ends):
+        center = polygon.bbox().to_dtype(LAYOUT.dbu).center()
+        px, py = x + center.x, y_body + center.y
+        box("Metal1", px - 0.15, py, px + 0.15, y_line)
+        via(px, y_line, "Metal1", "Metal4")
+        m4_lines.append((net, y_line, px))
+
+
+# Two legs of 146.39 um and one bend make the schematic's 294 um in the kit's model.
+resistor("rhigh", 146.39, 1, 0.0, 4.0, [("sa", 1.0), ("tail", 2.0)])
+resistor("rhigh", 146.39, 1, 3.5, 4.0, [("sb", 0.0), ("tail", 3.0)])
+resistor("rppd", 7.7, 0, 0.0, 160.0, [("cmz", 158.0), ("cmy", 170.0)])
+resistor("rppd", 15.4, 0, 3.5, 160.0, [("cmy", 157.0), ("VOUT", 177.5)])
+
+# MIM CAPACITORS
+# Bottom plates drop through Metal4 to the channel. Each top plate leaves on TopMetal1 into the
+# 4 um gap below its capacitor, where a stack lands it on Metal4.
+CAP_GAP = 4.0
+
+
+def capacitor(side, x, y_cap, top_net, bottom_net, landing, shift=0.0):
+    place(pcell("cmim", w=um(side), l=um(side), model="cap_cmim"), x, y_cap)
+    y_land = y_cap - 0.6 - CAP_GAP / 2 - shift
+    box("TopMetal1", x + landing - 1.0, y_land, x + landing + 1.0, y_cap + 3.0)
+    via(x + landing, y_land, "Metal4", "TopMetal1")
+    m4_lines.append((top_net, y_land, x + landing))
+    via(x + landing + 4.0, y_cap + 3.0 + shift, "Metal4", "Metal5")
+    m4_lines.append((bottom_net, y_cap + 3.0 + shift, x + landing + 4.0))
+
+
+# The lowest pair sits above the resistors' Metal4 lines, and xcr's lines are shifted off xcz's.
+y_cap = 12.0
+capacitor(36, 2.0, y_cap, "cmz", "cmy", 20.0)
+capacitor(20, 2.0 + 36 + 1.2 + CAP_GAP, y_cap, "xr", "vrep", 10.0, shift=2.0)
+y_cap += 36 + 1.2 + CAP_GAP
+capacitor(66, 2.0, y_cap, "o1", "GND", 30.0)
+y_cap += 66 + 1.2 + CAP_GAP
+capacitor(69, 2.0, y_cap, "x", "cmz", 40.0)
+y_cap += 69 + 1.2 + CAP_GAP
+capacitor(73, 2.0, y_cap, "vctrl", "GND", 50.0)
+
+# CHANNEL
+nets = PORTS + sorted({net for net, _, _ in tracks + tie_ends + m4_lines} - set(PORTS))
+x_channel = max(rows_end) + 3.0
+column_x = {net: x_channel + k * COLUMN_PITCH for k, net in enumerate(nets)}
+reach = {net: [] for net in nets}
+
+for net, y_track, x_left in tracks:
+    box("Metal2", x_left - 0.15, y_track - 0.15, column_x[net] + 0.15, y_track + 0.15)
+    via(column_x[net], y_track, "Metal2", "Metal3")
+    reach[net].append(y_track)
+for net, y_tie, x_right in tie_ends:
+    box("Metal1", x_right - 2.0, y_tie - 0.2, column_x[net] + 0.15, y_tie + 0.2)
+    via(column_x[net], y_tie, "Metal1", "Metal3")
+    reach[net].append(y_tie)
+for net, y_line, x_from in m4_lines:
+    box("Metal4", x_from, y_line - 0.15, column_x[net], y_line + 0.15)
+    via(column_x[net], y_line, "Metal3", "Metal4")
+    reach[net].append(y_line)
+
+# Ports are labelled at the top of their columns.
+y_label = max(max(values) for values in reach.values()) + 1.0
+for net in nets:
+    x = column_x[net]
+    y_top = y_label if net in PORTS else max(reach[net])
+    box("Metal3", x - 0.15, min(reach[net]) - 0.4, x + 0.15, y_top + 0.4)
+    if net in PORTS:
+        box("Metal3.pin", x - 0.15, y_top - 0.5, x + 0.15, y_top + 0.15)
+        TOP.shapes(LAYOUT.layer(*LAYERS["Metal3.text"])).insert(pya.DText(net, x, y_top - 0.2))
+
+LAYOUT.write(out)
