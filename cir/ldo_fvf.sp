@@ -4,26 +4,26 @@
 .subckt ldo_fvf VIN GND VOUT VSNS VREF x en enb nbias pbias vcasn vamp vctrl
 
 * CONTROL PAIR
-xmc1a fold vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ four units carry I_C = 10 uA at gm/I near 6, so x slews at I_C / C_M against a smaller C_M
-xmc1b fold vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xmc1c fold vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xmc1d fold vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xmc2 foldr vctrl vrep vrep sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ one unit at I_C / 4, same density
+xmc1a fold vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four units carry I_C = 10 uA at gm/I near 6, so x slews at I_C / C_M against a smaller C_M
+xmc1b fold vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmc1c fold vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmc1d fold vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmc2 foldr vctrl vrep vrep sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit at I_C / 4, same density
 
 * FOLD
-xmfa fold nbias GND GND sg13_hv_nmos w=60u l=2u ng=30 as=10.5p ad=10.2p ps=70u pd=66u $ 30 units, I_FA = 30 uA
-xmfr foldr nbias sfr GND sg13_hv_nmos w=29.65u l=2u ng=16 as=5.8p ad=5.1p ps=37u pd=34u $ 7.5 units as two in series at the fold sink's length, for four times the area
-xmfr2 sfr nbias GND GND sg13_hv_nmos w=29.65u l=2u ng=16 as=5.8p ad=5.1p ps=37u pd=34u $ 1.2% narrow, because a stack carries a little more than half of one device
-xmf x vcasn fold GND sg13_hv_nmos w=20u l=0.45u ng=2 as=5.1p ad=3.4p ps=26.7u pd=21.7u $ cascode, wide to keep fold low at 20 uA
-xmfrc xr vcasn foldr GND sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u $ quarter copy
+xmfa fold nbias GND GND sg13_hv_nmos w=60u l=2u ng=30 as=20.4p ad=20.4p ps=140.4u pd=140.4u $ 30 units, I_FA = 30 uA
+xmfr foldr nbias sfr GND sg13_hv_nmos w=29.625u l=2u ng=15 as=10.0725p ad=10.0725p ps=69.45u pd=69.45u $ 7.5 units as two in series at the fold sink's length, for four times the area
+xmfr2 sfr nbias GND GND sg13_hv_nmos w=29.625u l=2u ng=15 as=10.0725p ad=10.0725p ps=69.45u pd=69.45u $ 1.25% narrow, because a stack carries a little more than half of one device
+xmf x vcasn fold GND sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u $ cascode, wide to keep fold low at 20 uA
+xmfrc xr vcasn foldr GND sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ quarter copy
 
 * X LOAD AND REPLICA SOURCE
-xmxl x pbias VIN VIN sg13_hv_pmos w=80u l=2u ng=20 as=14p ad=13.6p ps=88u pd=84u $ 20 units, I_F = 20 uA, so I_C = I_FA - I_F
-xmxr xr pbias sxr VIN sg13_hv_pmos w=39.75u l=2u ng=10 as=7.2p ad=6.8p ps=48u pd=42u $ 5 units as two in series at the x load's length, for four times the area
-xmxr2 sxr pbias VIN VIN sg13_hv_pmos w=39.75u l=2u ng=10 as=7.2p ad=6.8p ps=48u pd=42u $ 0.6% narrow for the same reason
+xmxl x pbias VIN VIN sg13_hv_pmos w=80u l=2u ng=20 as=27.2p ad=27.2p ps=173.6u pd=173.6u $ 20 units, I_F = 20 uA, so I_C = I_FA - I_F
+xmxr xr pbias sxr VIN sg13_hv_pmos w=39.75u l=2u ng=10 as=13.515p ad=13.515p ps=86.3u pd=86.3u $ 5 units as two in series at the x load's length, for four times the area
+xmxr2 sxr pbias VIN VIN sg13_hv_pmos w=39.75u l=2u ng=10 as=13.515p ad=13.515p ps=86.3u pd=86.3u $ 0.6% narrow for the same reason
 
 * REPLICA PASS
-xmsr vrep xr VIN VIN sg13_hv_pmos w=20u l=0.4u ng=2 as=5.1p ad=3.4p ps=26.7u pd=21.7u $ closes a quarter-scale FVF, so Mc2 carries exactly the fold difference as Mc1 does
+xmsr vrep xr VIN VIN sg13_hv_pmos w=20u l=0.4u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u $ closes a quarter-scale FVF, so Mc2 carries exactly the fold difference as Mc1 does
 xcr xr vrep cap_cmim w=20u l=20u $ 0.6 pF, so the replica FVF follows vctrl up to a few MHz
 
 * MILLER CAPACITOR
@@ -35,36 +35,36 @@ xcm x cmz cap_cmim w=69u l=69u $ about 7.1 pF, zeta near 0.6 at 100 pF and the 3
 xrz1 cmz cmy GND rppd w=1u l=7.7u $ 2 kohm in both modes
 xcz cmz cmy cap_cmim w=36u l=36u $ 2 pF shorts xrz1 above 40 MHz, so the two-stage loop stays 10 dB below unity there
 xrz2 cmy VOUT GND rppd w=1u l=15.4u $ 4 kohm more in FVF mode
-xmrz cmy enb VOUT VIN sg13_hv_pmos w=40u l=0.4u ng=4 as=7.2p ad=6.8p ps=46u pd=44u $ shorts xrz2 in two-stage mode; its channel carries no DC
+xmrz cmy enb VOUT VIN sg13_hv_pmos w=40u l=0.4u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u $ shorts xrz2 in two-stage mode; its channel carries no DC
 
 * TWO-STAGE UNITS
-xmc1e1 fold2 vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ three more units raise gm_c by 1.75 at the same density, so vctrl stays put
-xmc1e2 fold2 vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xmc1e3 fold2 vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xmsw2c fold en fold2 GND sg13_hv_nmos w=10u l=0.45u ng=2 as=2.6p ad=1.7p ps=15.3u pd=10.7u $ joins the units to the fold in two-stage mode
+xmc1e1 fold2 vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three more units raise gm_c by 1.75 at the same density, so vctrl stays put
+xmc1e2 fold2 vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmc1e3 fold2 vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsw2c fold en fold2 GND sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u $ joins the units to the fold in two-stage mode
 
 * TWO-STAGE SINK
 * The units need an extra sink of exactly I_FA - I_F, which no nbias copy gives over the corners.
 * Mc3 copies Mc2, so it carries that difference over four, and the mirror below scales it by three for the three units.
-xmc3 c3 vctrl vrep vrep sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ Mc2's unit at Mc2's gate and source
-xmc3c c3 vcasn n3 GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ xmf's density, so n3 sits at the fold's level
-xmc3s n3 VIN n3s GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u $ quarter of the sink switch, for the same drop
-xmc3d n3s c3 GND GND sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u $ low density keeps the sink saturated at the fold's 0.17 V
-xmfa2 sink2 c3 GND GND sg13_lv_nmos w=12u l=4u ng=3 as=2.4p ad=2.0p ps=19.4u pd=13u $ three times the diode, so the sink is three quarters of I_FA - I_F
-xmsw2s fold en sink2 GND sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.7u pd=8.7u $ small drain switch, so little charge reaches the fold
+xmc3 c3 vctrl vrep vrep sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Mc2's unit at Mc2's gate and source
+xmc3c c3 vcasn n3 GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ xmf's density, so n3 sits at the fold's level
+xmc3s n3 VIN n3s GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ quarter of the sink switch, for the same drop
+xmc3d n3s c3 GND GND sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ low density keeps the sink saturated at the fold's 0.17 V
+xmfa2 sink2 c3 GND GND sg13_lv_nmos w=12u l=4u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26.04u $ three times the diode, so the sink is three quarters of I_FA - I_F
+xmsw2s fold en sink2 GND sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ small drain switch, so little charge reaches the fold
 
 * REPLICA AMPLIFIER
-xma1 o1d VREF sa GND sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u $ long and narrow, so a large Vgs keeps the pair's drains clear at VIN = 1.5 V
-xma2 o1 vrep sb GND sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xrsa sa tail GND rhigh w=1u l=146.39u b=1 $ 400 kohm from each source to one tail, so the tail's mismatch is common mode
-xrsb sb tail GND rhigh w=1u l=146.39u b=1
-xmta tail nbias GND GND sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u $ half unit, 0.25 uA a side, so the resistors drop only 0.1 V
-xmal1 o1d o1d VIN VIN sg13_hv_pmos w=40u l=8u ng=4 as=7.5p ad=6.8p ps=48.4u pd=45.4u $ wide for a low Vsg at 0.25 uA, long against mismatch and the drain-voltage offset
-xmal2 o1 o1d VIN VIN sg13_hv_pmos w=40u l=8u ng=4 as=7.5p ad=6.8p ps=48.4u pd=45.4u
+xma1 o1d VREF sa GND sg13_hv_nmos w=2u l=8u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ long and narrow, so a large Vgs keeps the pair's drains clear at VIN = 1.5 V
+xma2 o1 vrep sb GND sg13_hv_nmos w=2u l=8u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+xrsa sa tail GND rhigh w=1u l=35.685u b=7 $ 400 kohm from each source to one tail, so the tail's mismatch is common mode
+xrsb sb tail GND rhigh w=1u l=35.685u b=7
+xmta tail nbias GND GND sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half unit, 0.25 uA a side, so the resistors drop only 0.1 V
+xmal1 o1d o1d VIN VIN sg13_hv_pmos w=40u l=8u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u $ wide for a low Vsg at 0.25 uA, long against mismatch and the drain-voltage offset
+xmal2 o1 o1d VIN VIN sg13_hv_pmos w=40u l=8u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
 xco1 o1 GND cap_cmim w=66u l=66u $ 6.4 pF to ground puts the crossing near 20 kHz, so the replica loop does not pass its own supply ripple to vctrl at 100 kHz
 
 * LEVEL SHIFT
-xmsf VIN o1 vamp GND sg13_hv_nmos w=20u l=1u ng=2 as=5.1p ad=3.4p ps=26.7u pd=21.7u $ wide follower drops o1 by a small Vgs, so o1 stays below VIN - 0.15 V at 1.5 V
+xmsf VIN o1 vamp GND sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u $ wide follower drops o1 by a small Vgs, so o1 stays below VIN - 0.15 V at 1.5 V
 xmsfb vamp nbias GND GND sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
 xcv vctrl GND cap_cmim w=73u l=73u $ 8 pF holds Mc1's gate against steps on VSNS and the units' switching
 

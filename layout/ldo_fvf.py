@@ -9,8 +9,9 @@ import pya
 #   replica pair   xma1/xma2 as two 1u/8u fingers each, ABBA.
 #   replica loads  xmal1/xmal2, HV PMOS 10u/8u, ABBA over BAAB.
 # Every row routes its sources and drains down to Metal2 tracks and its gates up to Metal2 tracks.
-# The tracks run right to a channel of one Metal3 column per net. Metal4 carries the resistor
-# terminals and the capacitor plates to the channel. The MIM capacitors sit over the rows.
+# The NMOS rows and the resistors stand left of a channel of one Metal3 column per net, the PMOS
+# rows right of it, and every track runs to the channel. Metal4 carries the resistor terminals and
+# the capacitor plates to the channel. The MIM capacitors cover the whole block.
 
 LAYOUT = pya.Layout()
 LAYOUT.dbu = 0.001
@@ -29,9 +30,10 @@ MOS = {
 TRACK_PITCH = 0.7
 COLUMN_PITCH = 0.8
 PORTS = "VIN GND VOUT VSNS VREF x en enb nbias pbias vcasn vamp vctrl".split()
+INNER = "fold foldr sfr xr sxr vrep cmz cmy fold2 c3 n3 n3s sink2 o1d o1 sa sb tail".split()
 
-tracks = []      # (net, y, x_left) on Metal2
-tie_ends = []    # (net, y, x_right) on Metal1
+tracks = []      # (net, y, x_min, x_max) on Metal2
+tie_ends = []    # (net, y, x_min, x_max) on Metal1
 m4_lines = []    # (net, y, x) on Metal4
 wells = []
 
@@ -89,7 +91,7 @@ def row(y_base, x0, units, tie=None, well=None, tgo=False, gap=0.7):
     up_y = {net: y0 + height + 1.2 + k * TRACK_PITCH for k, net in enumerate(up)}
 
     x = x0
-    left = {}
+    pins = {}
     for unit in units:
         name, model = MOS[unit["kind"]]
         w, l = unit["w"], unit["l"]
@@ -98,69 +100,73 @@ def row(y_base, x0, units, tie=None, well=None, tgo=False, gap=0.7):
         for net, px in ((unit["s"], x + 0.15), (unit["d"], x + active - 0.15)):
             box("Metal1", px - 0.08, down_y[net], px + 0.08, y0 + 0.5)
             via(px, down_y[net], "Metal1", "Metal2")
-            left.setdefault((net, down_y[net]), px)
+            pins.setdefault((net, down_y[net]), []).append(px)
         gx = x + 0.34 + l / 2
         box("GatPoly", x + 0.34, y0 + w, x + 0.34 + l, y0 + w + 0.65)
         via(gx, y0 + w + 0.45, "GatPoly", "Metal1")
         box("Metal1", gx - 0.1, y0 + w + 0.45, gx + 0.1, up_y[unit["g"]])
         via(gx, up_y[unit["g"]], "Metal1", "Metal2")
-        left.setdefault((unit["g"], up_y[unit["g"]]), gx)
+        pins.setdefault((unit["g"], up_y[unit["g"]]), []).append(gx)
         x += active + gap
     x_end = x - gap
 
-    for (net, y), x_left in left.items():
-        tracks.append((net, y, x_left))
+    for (net, y), xs in pins.items():
+        tracks.append((net, y, min(xs), max(xs)))
     if tgo:
         box("ThickGateOx", x0 - 0.7, y0 - 0.7, x_end + 0.7, y0 + height + 0.7)
     top = max(up_y.values()) + 0.6
     if tie:
         net, kind = tie
         place(pcell(kind, w=um(snap(x_end - x0)), l="1u"), x0, top + 0.3)
-        tie_ends.append((net, top + 0.8, x_end))
+        tie_ends.append((net, top + 0.8, x0 + 0.5, x_end - 0.5))
         top += 2.0
     if well:
         wells.append((well, x0 - 0.8, y0 - 0.8, x_end + 0.8, top - 0.3))
-    return top + 0.4, x_end
+    return top + 0.4, x_end, (y0, y0 + height)
 
 
 def mirrored(pattern, swap):
     return [swap.get(unit, unit) for unit in reversed(pattern)]
 
 
-X0 = 8.0
-y = 0.0
-rows_end = []
+class Column:
+    def __init__(self, x0):
+        self.x0 = x0
+        self.y = 0.0
+        self.x_end = x0
+        self.bands = []  # device heights, where no track runs
+
+    def add(self, units, x0=None, **options):
+        self.y, x_end, band = row(self.y, self.x0 if x0 is None else x0, units, **options)
+        self.x_end = max(self.x_end, x_end)
+        self.bands.append(band)
 
 
-def add(units, **options):
-    global y
-    y, x_end = row(y, options.pop("x0", X0), units, **options)
-    rows_end.append(x_end)
-
-
+# NMOS COLUMN, LEFT OF THE CHANNEL
+nmos = Column(2.0)
 ptap = ("GND", "ptap1")
 
 # LV NMOS: two-stage sink mirror
 F = mos("lvn", 4, 4, "sink2", "c3", "GND")
-add([mos("lvn", 4, 4, "GND", "GND", "GND"), F, F, mos("lvn", 4, 4, "n3s", "c3", "GND"), F,
-     mos("lvn", 4, 4, "GND", "GND", "GND")], tie=ptap)
+nmos.add([mos("lvn", 4, 4, "GND", "GND", "GND"), F, F, mos("lvn", 4, 4, "n3s", "c3", "GND"), F,
+          mos("lvn", 4, 4, "GND", "GND", "GND")], tie=ptap)
 
 # HV NMOS: cascodes and switches
-add([mos("hvn", 10, 0.45, "x", "vcasn", "fold"), mos("hvn", 10, 0.45, "x", "vcasn", "fold"),
-     mos("hvn", 5, 0.45, "xr", "vcasn", "foldr"),
-     mos("hvn", 5, 0.45, "fold", "en", "fold2"), mos("hvn", 5, 0.45, "fold", "en", "fold2"),
-     mos("hvn", 4, 0.45, "fold", "en", "sink2"),
-     mos("hvn", 2, 0.45, "c3", "vcasn", "n3"), mos("hvn", 1, 0.45, "n3", "VIN", "n3s")],
-    tie=ptap, tgo=True)
+nmos.add([mos("hvn", 10, 0.45, "x", "vcasn", "fold"), mos("hvn", 10, 0.45, "x", "vcasn", "fold"),
+          mos("hvn", 5, 0.45, "xr", "vcasn", "foldr"),
+          mos("hvn", 5, 0.45, "fold", "en", "fold2"), mos("hvn", 5, 0.45, "fold", "en", "fold2"),
+          mos("hvn", 4, 0.45, "fold", "en", "sink2"),
+          mos("hvn", 2, 0.45, "c3", "vcasn", "n3"), mos("hvn", 1, 0.45, "n3", "VIN", "n3s")],
+         tie=ptap, tgo=True)
 
 # HV NMOS: replica pair ABBA, tail, level shift
 A = mos("hvn", 1, 8, "o1d", "VREF", "sa")
 B = mos("hvn", 1, 8, "o1", "vrep", "sb")
 DUMMY_PAIR = mos("hvn", 1, 8, "GND", "GND", "GND")
-add([DUMMY_PAIR, A, B, B, A, DUMMY_PAIR, mos("hvn", 1, 2, "tail", "nbias", "GND"),
-     mos("hvn", 2, 2, "vamp", "nbias", "GND"),
-     mos("hvn", 10, 1, "VIN", "o1", "vamp"), mos("hvn", 10, 1, "VIN", "o1", "vamp")],
-    tie=ptap, tgo=True)
+nmos.add([DUMMY_PAIR, A, B, B, A, DUMMY_PAIR, mos("hvn", 1, 2, "tail", "nbias", "GND"),
+          mos("hvn", 2, 2, "vamp", "nbias", "GND"),
+          mos("hvn", 10, 1, "VIN", "o1", "vamp"), mos("hvn", 10, 1, "VIN", "o1", "vamp")],
+         tie=ptap, tgo=True)
 
 # HV NMOS: fold sink xmfa (A) against xmfr (R) and xmfr2 (S)
 SINK = {"A": mos("hvn", 2, 2, "fold", "nbias", "GND"),
@@ -170,51 +176,9 @@ SINK = {"A": mos("hvn", 2, 2, "fold", "nbias", "GND"),
 sink_rows = ["ARASARASARASARA", "RASARASARASARAS"]
 sink_rows += [mirrored(pattern, {"R": "S", "S": "R"}) for pattern in reversed(sink_rows)]
 for pattern in sink_rows:
-    add([SINK[key] for key in ["D", *pattern, "D"]], tie=ptap, tgo=True)
+    nmos.add([SINK[key] for key in ["D", *pattern, "D"]], tie=ptap, tgo=True)
 
-# LV PMOS: control pair, Mc2 at the centre of Mc1's four units
-unit_pitch = 4 + 0.68 + 0.7
-a = mos("lvp", 2, 4, "fold", "vctrl", "VSNS")
-e = mos("lvp", 2, 4, "fold2", "vctrl", "VSNS")
-dummy_sense = mos("lvp", 2, 4, "VSNS", "VSNS", "VSNS")
-dummy_replica = mos("lvp", 2, 4, "vrep", "vrep", "vrep")
-y += 0.8
-add([dummy_sense, a, e, e, a, dummy_sense], tie=("VSNS", "ntap1"), well="VSNS")
-add([dummy_replica, mos("lvp", 2, 4, "c3", "vctrl", "vrep"), mos("lvp", 2, 4, "foldr", "vctrl", "vrep"),
-     dummy_replica, dummy_replica], x0=X0 + unit_pitch / 2, tie=("vrep", "ntap1"), well="vrep")
-add([dummy_sense, a, e, dummy_sense, a, dummy_sense], tie=("VSNS", "ntap1"), well="VSNS")
-
-# HV PMOS: one VIN well from here up
-ntap = ("VIN", "ntap1")
-y += 1.5
-vin_well_bottom = y
-add([mos("hvp", 10, 0.4, "vrep", "xr", "VIN"), mos("hvp", 10, 0.4, "vrep", "xr", "VIN"),
-     mos("hvp", 10, 0.4, "cmy", "enb", "VOUT"), mos("hvp", 10, 0.4, "cmy", "enb", "VOUT"),
-     mos("hvp", 10, 0.4, "cmy", "enb", "VOUT"), mos("hvp", 10, 0.4, "cmy", "enb", "VOUT")],
-    tie=ntap, tgo=True)
-
-# HV PMOS: x load xmxl (L) against xmxr (R) and xmxr2 (S)
-LOAD = {"L": mos("hvp", 4, 2, "x", "pbias", "VIN"),
-        "R": mos("hvp", 3.975, 2, "xr", "pbias", "sxr"),
-        "S": mos("hvp", 3.975, 2, "sxr", "pbias", "VIN"),
-        "D": mos("hvp", 4, 2, "VIN", "VIN", "VIN")}
-load_rows = ["LRLSLRLSLR", "SLRLSLRLSL"]
-load_rows += [mirrored(pattern, {"R": "S", "S": "R"}) for pattern in reversed(load_rows)]
-for pattern in load_rows:
-    add([LOAD[key] for key in ["D", *pattern, "D"]], tie=ntap, tgo=True)
-
-# HV PMOS: replica amplifier loads xmal1 (P) and xmal2 (Q)
-AMP = {"P": mos("hvp", 10, 8, "o1d", "o1d", "VIN"), "Q": mos("hvp", 10, 8, "o1", "o1d", "VIN"),
-       "D": mos("hvp", 10, 8, "VIN", "VIN", "VIN")}
-for pattern in ("DPQQPD", "DQPPQD"):
-    add([AMP[key] for key in pattern], tie=ntap, tgo=True)
-wells.append(("VIN", X0 - 1.2, vin_well_bottom, max(rows_end) + 1.2, y))
-
-for net, x1, y1, x2, y2 in wells:
-    box("NWell", x1, y1, x2, y2)
-rows_top = y
-
-# RESISTORS
+# RESISTORS, ABOVE THE NMOS ROWS
 # Each terminal drops on Metal1 to a Metal4 line of its own height, so no two lines meet.
 
 
@@ -229,64 +193,135 @@ def resistor(kind, length, bends, x, y_body, ends):
         box("Metal1", px - 0.15, py, px + 0.15, y_line)
         via(px, y_line, "Metal1", "Metal4")
         m4_lines.append((net, y_line, px))
+    return y_body + cell.dbbox().top
 
 
-# Two legs of 146.39 um and one bend make the schematic's 294 um in the kit's model.
-resistor("rhigh", 146.39, 1, 0.0, 4.0, [("sa", 1.0), ("tail", 2.0)])
-resistor("rhigh", 146.39, 1, 3.5, 4.0, [("sb", 0.0), ("tail", 3.0)])
-resistor("rppd", 7.7, 0, 0.0, 160.0, [("cmz", 158.0), ("cmy", 170.0)])
-resistor("rppd", 15.4, 0, 3.5, 160.0, [("cmy", 157.0), ("VOUT", 177.5)])
+# Eight legs of 35.685 um and seven bends make the schematic's 294 um in the kit's model.
+y_res = nmos.y + 4.8
+nmos.y = resistor("rhigh", 35.685, 7, 2.0, y_res, [("sa", y_res - 3.2), ("tail", y_res - 0.8)])
+resistor("rhigh", 35.685, 7, 14.0, y_res, [("sb", y_res - 4.0), ("tail", y_res - 0.8)])
+resistor("rppd", 7.7, 0, 26.0, y_res, [("cmz", y_res - 1.6), ("cmy", y_res + 9.5)])
+resistor("rppd", 15.4, 0, 29.0, y_res, [("cmy", y_res - 2.4), ("VOUT", y_res + 17.5)])
+
+# PMOS COLUMN, RIGHT OF THE CHANNEL
+x_channel = nmos.x_end + 3.0
+column_x = {net: x_channel + k * COLUMN_PITCH for k, net in enumerate(PORTS + INNER)}
+pmos = Column(max(column_x.values()) + 3.0)
+pmos.y = 9.5  # above the Metal4 lines of the lower capacitors
+
+# LV PMOS: control pair, Mc2 at the centre of Mc1's four units
+unit_pitch = 4 + 0.68 + 0.7
+a = mos("lvp", 2, 4, "fold", "vctrl", "VSNS")
+e = mos("lvp", 2, 4, "fold2", "vctrl", "VSNS")
+dummy_sense = mos("lvp", 2, 4, "VSNS", "VSNS", "VSNS")
+dummy_replica = mos("lvp", 2, 4, "vrep", "vrep", "vrep")
+pmos.add([dummy_sense, a, e, e, a, dummy_sense], tie=("VSNS", "ntap1"), well="VSNS")
+pmos.add([dummy_replica, mos("lvp", 2, 4, "c3", "vctrl", "vrep"), mos("lvp", 2, 4, "foldr", "vctrl", "vrep"),
+          dummy_replica, dummy_replica], x0=pmos.x0 + unit_pitch / 2, tie=("vrep", "ntap1"), well="vrep")
+pmos.add([dummy_sense, a, e, dummy_sense, a, dummy_sense], tie=("VSNS", "ntap1"), well="VSNS")
+
+# HV PMOS: one VIN well from here up
+ntap = ("VIN", "ntap1")
+pmos.y += 1.5
+vin_well_bottom = pmos.y
+pmos.add([mos("hvp", 10, 0.4, "vrep", "xr", "VIN"), mos("hvp", 10, 0.4, "vrep", "xr", "VIN"),
+          mos("hvp", 10, 0.4, "cmy", "enb", "VOUT"), mos("hvp", 10, 0.4, "cmy", "enb", "VOUT"),
+          mos("hvp", 10, 0.4, "cmy", "enb", "VOUT"), mos("hvp", 10, 0.4, "cmy", "enb", "VOUT")],
+         tie=ntap, tgo=True)
+
+# HV PMOS: x load xmxl (L) against xmxr (R) and xmxr2 (S)
+LOAD = {"L": mos("hvp", 4, 2, "x", "pbias", "VIN"),
+        "R": mos("hvp", 3.975, 2, "xr", "pbias", "sxr"),
+        "S": mos("hvp", 3.975, 2, "sxr", "pbias", "VIN"),
+        "D": mos("hvp", 4, 2, "VIN", "VIN", "VIN")}
+load_rows = ["LRLSLRLSLR", "SLRLSLRLSL"]
+load_rows += [mirrored(pattern, {"R": "S", "S": "R"}) for pattern in reversed(load_rows)]
+for pattern in load_rows:
+    pmos.add([LOAD[key] for key in ["D", *pattern, "D"]], tie=ntap, tgo=True)
+
+# HV PMOS: replica amplifier loads xmal1 (P) and xmal2 (Q)
+AMP = {"P": mos("hvp", 10, 8, "o1d", "o1d", "VIN"), "Q": mos("hvp", 10, 8, "o1", "o1d", "VIN"),
+       "D": mos("hvp", 10, 8, "VIN", "VIN", "VIN")}
+for pattern in ("DPQQPD", "DQPPQD"):
+    pmos.add([AMP[key] for key in pattern], tie=ntap, tgo=True)
+wells.append(("VIN", pmos.x0 - 1.2, vin_well_bottom, pmos.x_end + 1.2, pmos.y))
+
+for net, x1, y1, x2, y2 in wells:
+    box("NWell", x1, y1, x2, y2)
 
 # MIM CAPACITORS
-# Bottom plates drop through Metal4 to the channel. Each top plate leaves on TopMetal1 into the
-# 4 um gap below its capacitor, where a stack lands it on Metal4.
-CAP_GAP = 4.0
+# Bottom plates drop through Metal4 to the channel. Each top plate leaves on TopMetal1 over the
+# block's edge or over the gap above its capacitor, where a stack lands it on Metal4. Lines that
+# cross the PMOS column keep to the heights of its devices, where it has no Metal4 of its own.
 
 
-def capacitor(side, x, y_cap, top_net, bottom_net, landing, shift=0.0):
+def capacitor(side, x, y_cap, top_net, bottom_net, landing, y_land, y_bottom):
     place(pcell("cmim", w=um(side), l=um(side), model="cap_cmim"), x, y_cap)
-    y_land = y_cap - 0.6 - CAP_GAP / 2 - shift
-    box("TopMetal1", x + landing - 1.0, y_land, x + landing + 1.0, y_cap + 3.0)
+    y_plate = y_cap + 3.0 if y_land < y_cap else y_cap + side - 3.0
+    box("TopMetal1", x + landing - 1.0, y_land, x + landing + 1.0, y_plate)
     via(x + landing, y_land, "Metal4", "TopMetal1")
     m4_lines.append((top_net, y_land, x + landing))
-    via(x + landing + 4.0, y_cap + 3.0 + shift, "Metal4", "Metal5")
-    m4_lines.append((bottom_net, y_cap + 3.0 + shift, x + landing + 4.0))
+    via(x + landing + 4.0, y_bottom, "Metal4", "Metal5")
+    m4_lines.append((bottom_net, y_bottom, x + landing + 4.0))
 
 
-# The lowest pair sits above the resistors' Metal4 lines, and xcr's lines are shifted off xcz's.
-y_cap = 12.0
-capacitor(36, 2.0, y_cap, "cmz", "cmy", 20.0)
-capacitor(20, 2.0 + 36 + 1.2 + CAP_GAP, y_cap, "xr", "vrep", 10.0, shift=2.0)
-y_cap += 36 + 1.2 + CAP_GAP
-capacitor(66, 2.0, y_cap, "o1", "GND", 30.0)
-y_cap += 66 + 1.2 + CAP_GAP
-capacitor(69, 2.0, y_cap, "x", "cmz", 40.0)
-y_cap += 69 + 1.2 + CAP_GAP
-capacitor(73, 2.0, y_cap, "vctrl", "GND", 50.0)
+def band_center(index):
+    low, high = pmos.bands[index]
+    return snap((low + high) / 2)
+
+
+CAP_GAP = 4.0 + 1.2
+y_low = 4.2
+y_high = y_low + 73 + CAP_GAP
+capacitor(73, 2.0, y_low, "vctrl", "GND", 40.0, 1.6, band_center(1))
+capacitor(69, 2.0 + 73 + CAP_GAP, y_low, "x", "cmz", 40.0, 0.1, band_center(3))
+capacitor(66, 2.0, y_high, "o1", "GND", 30.0, y_high + 66 + 2.6, 91.8)
+capacitor(36, 2.0 + 66 + CAP_GAP, y_high, "cmz", "cmy", 10.0, 121.0, 90.0)
+capacitor(20, 2.0 + 66 + 36 + 2 * CAP_GAP, y_high, "xr", "vrep", 6.0, 117.0, 92.0)
 
 # CHANNEL
-nets = PORTS + sorted({net for net, _, _ in tracks + tie_ends + m4_lines} - set(PORTS))
-x_channel = max(rows_end) + 3.0
-column_x = {net: x_channel + k * COLUMN_PITCH for k, net in enumerate(nets)}
-reach = {net: [] for net in nets}
-
-for net, y_track, x_left in tracks:
-    box("Metal2", x_left - 0.15, y_track - 0.15, column_x[net] + 0.15, y_track + 0.15)
-    via(column_x[net], y_track, "Metal2", "Metal3")
+# The PMOS column reaches the channel on Metal4, so that its lines cross the NMOS column's Metal2
+# tracks and Metal1 tie straps instead of meeting them.
+reach = {net: [] for net in column_x}
+x_hop = pmos.x0 - 1.0
+right = []
+for net, y_track, x_min, x_max in tracks:
+    x = column_x[net]
+    if x_min > x:
+        box("Metal2", x_hop - 0.15, y_track - 0.15, x_max + 0.15, y_track + 0.15)
+        via(x_hop, y_track, "Metal2", "Metal4")
+        right.append((net, y_track, x_hop))
+        continue
+    box("Metal2", x_min - 0.15, y_track - 0.15, x + 0.15, y_track + 0.15)
+    via(x, y_track, "Metal2", "Metal3")
     reach[net].append(y_track)
-for net, y_tie, x_right in tie_ends:
-    box("Metal1", x_right - 2.0, y_tie - 0.2, column_x[net] + 0.15, y_tie + 0.2)
-    via(column_x[net], y_tie, "Metal1", "Metal3")
+for net, y_tie, x_min, x_max in tie_ends:
+    x = column_x[net]
+    if x_min > x:
+        box("Metal1", x_hop - 0.15, y_tie - 0.2, x_max + 0.15, y_tie + 0.2)
+        via(x_hop, y_tie, "Metal1", "Metal4")
+        right.append((net, y_tie, x_hop))
+        continue
+    box("Metal1", x_min - 0.15, y_tie - 0.2, x + 0.15, y_tie + 0.2)
+    via(x, y_tie, "Metal1", "Metal3")
     reach[net].append(y_tie)
-for net, y_line, x_from in m4_lines:
-    box("Metal4", x_from, y_line - 0.15, column_x[net], y_line + 0.15)
-    via(column_x[net], y_line, "Metal3", "Metal4")
+
+# Metal4 lines of different nets must not overlap, because nothing else would show the short.
+spans = []
+for net, y_line, x_from in m4_lines + right:
+    x = column_x[net]
+    span = (min(x_from, x) - 0.5, max(x_from, x) + 0.5)
+    for other, y_other, (left, right_end) in spans:
+        assert other == net or abs(y_other - y_line) > 0.6 or span[1] < left or right_end < span[0], \
+            (net, other, y_line)
+    spans.append((net, y_line, span))
+    box("Metal4", x_from, y_line - 0.15, x, y_line + 0.15)
+    via(x, y_line, "Metal3", "Metal4")
     reach[net].append(y_line)
 
 # Ports are labelled at the top of their columns.
 y_label = max(max(values) for values in reach.values()) + 1.0
-for net in nets:
-    x = column_x[net]
+for net, x in column_x.items():
     y_top = y_label if net in PORTS else max(reach[net])
     box("Metal3", x - 0.15, min(reach[net]) - 0.4, x + 0.15, y_top + 0.4)
     if net in PORTS:
