@@ -42,8 +42,8 @@ def snap(value):
     return round(value / 0.005) * 0.005
 
 
-def box(name, x1, y1, x2, y2, cell=TOP):
-    cell.shapes(LAYOUT.layer(*LAYERS[name])).insert(
+def box(name, x1, y1, x2, y2):
+    TOP.shapes(LAYOUT.layer(*LAYERS[name])).insert(
         pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
 
 
@@ -58,8 +58,8 @@ def place(cell, x, y):
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
 
-def via(x, y, bottom, top, columns=1, rows=1):
-    place(pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows), x, y)
+def via(x, y, bottom, top):
+    place(pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1), x, y)
     # The stack's inner pads of one via are under the minimum metal area, so they are widened.
     if bottom in METALS and top in METALS:
         for name in METALS[METALS.index(bottom) + 1:METALS.index(top)]:
