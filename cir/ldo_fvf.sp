@@ -51,6 +51,7 @@ xmc3c c3 vcasn n3 GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u 
 xmc3s n3 VIN n3s GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ quarter of the sink switch, for the same drop
 xmc3d n3s c3 GND GND sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ low density keeps the sink saturated at the fold's 0.17 V
 xmfa2 sink2 c3 GND GND sg13_lv_nmos w=12u l=4u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26.04u $ three times the diode, so the sink is three quarters of I_FA - I_F
+xcc3 c3 GND cap_cmim w=80u l=24u $ 2.9 pF holds the sink mirror's gate against xmfa2 leaving triode as sink2 joins the fold
 xmsw2s fold en sink2 GND sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ small drain switch, so little charge reaches the fold
 
 * REPLICA AMPLIFIER

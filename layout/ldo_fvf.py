@@ -255,9 +255,10 @@ for net, x1, y1, x2, y2 in wells:
 # cross the PMOS column keep to the heights of its devices, where it has no Metal4 of its own.
 
 
-def capacitor(side, x, y_cap, top_net, bottom_net, landing, y_land, y_bottom):
-    place(pcell("cmim", w=um(side), l=um(side), model="cap_cmim"), x, y_cap)
-    y_plate = y_cap + 3.0 if y_land < y_cap else y_cap + side - 3.0
+def capacitor(side, x, y_cap, top_net, bottom_net, landing, y_land, y_bottom, height=None):
+    height = height or side
+    place(pcell("cmim", w=um(side), l=um(height), model="cap_cmim"), x, y_cap)
+    y_plate = y_cap + 3.0 if y_land < y_cap else y_cap + height - 3.0
     box("TopMetal1", x + landing - 1.0, y_land, x + landing + 1.0, y_plate)
     via(x + landing, y_land, "Metal4", "TopMetal1")
     m4_lines.append((top_net, y_land, x + landing))
@@ -278,6 +279,7 @@ capacitor(69, 2.0 + 73 + CAP_GAP, y_low, "x", "cmz", 40.0, 0.1, band_center(3))
 capacitor(66, 2.0, y_high, "o1", "GND", 30.0, y_high + 66 + 2.6, 91.8)
 capacitor(36, 2.0 + 66 + CAP_GAP, y_high, "cmz", "cmy", 10.0, 121.0, 90.0)
 capacitor(20, 2.0 + 66 + 36 + 2 * CAP_GAP, y_high, "xr", "vrep", 6.0, 117.0, 92.0)
+capacitor(80, 2.0 + 66 + CAP_GAP, y_high + 42, "c3", "GND", 20.0, 153.0, 136.0, height=24)
 
 # CHANNEL
 # The PMOS column reaches the channel on Metal4, so that its lines cross the NMOS column's Metal2
