@@ -1,9 +1,10 @@
 * HV PMOS pass devices, L = 0.4 um, VIN 1.5 to 2.0 V
 * M_SUB 5 mA and M_MAIN 36 mA at slow_cold, 1.5 V (gates at 0.35 V and 0.15 V)
+* Fingers are 3 um in M_SUB's array and 6.25 um in M_MAIN's, so that each sense copy is a whole number of two-finger units.
 .subckt ldo_pass VIN GND VOUT VMAIN x mg isns
 
 * SUBSIDIARY PASS
-xmsub VOUT x VIN VIN sg13_hv_pmos w=600u l=0.4u ng=200 as=114p ad=114p ps=676u pd=676u $ 0.75 mA per 100 um at slow_cold with x at 0.35 V, 2x over its 2.5 mA share
+xmsub VOUT x VIN VIN sg13_hv_pmos w=600u l=0.4u ng=200 as=114p ad=114p ps=676u pd=676u $ 0.78 mA per 100 um at slow_cold with x at 0.35 V, 2x over its 2.5 mA share
 
 * MAIN PASS
 * Its drain is a pin of its own, which the top level joins to VOUT, so that a bench can read its current.

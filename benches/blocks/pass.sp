@@ -1,4 +1,4 @@
-pass block: drive at the headroom corner gate voltages and sense ratio
+pass block: drive at the headroom corner gate voltages and sense ratios at full and light drive
 
 .include cir/ldo_pass.sp
 .param vdd=1.8
@@ -35,5 +35,12 @@ op
 let sub_light_ua = i(vout)*1e6
 let sense_ratio_light = i(vout)/i(visns)
 print sub_light_ua sense_ratio_light
+* The same light drive on M_MAIN prints sense_ratio_light a second time, so the row judges both devices.
+alter vx = $gate_off
+alter vmg = $x_light
+op
+let main_light_ua = i(vout)*1e6
+let sense_ratio_light = i(vout)/i(visns)
+print main_light_ua sense_ratio_light
 .endc
 .end
