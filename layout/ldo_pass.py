@@ -47,7 +47,6 @@ def label(layer, text, x, y):
 def place(name, params, x, y):
     cell = ly.create_cell(name, "SG13_dev", params)
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-    return cell
 
 
 def cuts(layer, x, y1, y2, step=0.5):
@@ -65,13 +64,14 @@ def row(units, width, y, nets):
     column = [0.15 + PITCH * c for c in range(fingers + 1)]
     active = [n for n, unit in enumerate(units) if unit != "-"]
 
-    # Drain tracks on Metal3, narrow ones at the top; the main drain's reaches down over the gap below.
+    # Drain tracks on Metal3, narrow ones at the top; the main drain's reaches down over the well tie below,
+    # short of the gate line there.
     tracks, edge = {}, width - 0.35
     for net in [nets[unit] for unit in "sp" if unit in units and unit in nets]:
         tracks[net] = (edge - 0.4, edge)
         edge -= 0.7
     main = next(iter(nets.values()))
-    tracks[main] = (-2.3, edge)
+    tracks[main] = (-1.6, edge)
 
     # SOURCES AND DRAINS
     for c, x in enumerate(column):
@@ -112,18 +112,18 @@ def row(units, width, y, nets):
 
 
 def gap(y):
-    """Well tie and VIN bar below the row that starts at y."""
+    """Well tie and VIN bar below the row that starts at y. The bar stays off the gate line of the row below."""
     place("ntap1", {"w": f"{ROW_LENGTH:g}u", "l": "1u"}, 0, y - 1.6)
-    box("Metal2", VIN_STACK_X - 1.4, y - GAP - 0.1, RIGHT, y + 0.1)
+    box("Metal2", VIN_STACK_X - 1.4, y - GAP + 0.6, RIGHT, y + 0.1)
     for x in [1.0 + 1.0 * n for n in range(int(ROW_LENGTH - 1.5))]:
         box("Via1", x - 0.095, y - 1.195, x + 0.095, y - 1.005)
-    place("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 6, "vn_rows": 5,
-                        "vt1_columns": 3, "vt1_rows": 2}, VIN_STACK_X, y - GAP / 2)
+    place("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 6, "vn_rows": 4,
+                        "vt1_columns": 3, "vt1_rows": 2}, VIN_STACK_X, y - 0.8)
 
 
-def array(floorplan, width, nets, rows, top_rows):
-    """Rows from y upwards, each with a drain stack to TopMetal1; returns gate lines, tracks and stack centres."""
-    global y
+def array(floorplan, width, nets, rows, top_rows, y):
+    """Rows from y upwards, each with a drain stack to TopMetal1 on the first net named.
+    Returns the gate lines, the tracks, the stack centres and the y above the array."""
     gates, tracks, stacks = [], [], []
     for units in floorplan:
         gap(y)
@@ -135,15 +135,13 @@ def array(floorplan, width, nets, rows, top_rows):
         tracks.append(spans)
         stacks.append(stack)
         y += width + GAP
-    return gates, tracks, stacks
+    return gates, tracks, stacks, y
 
 
 # ROWS
-y = GAP
-gates, tracks, stacks = array(MAIN, 6.25, {"m": "VMAIN", "p": "mg", "s": "isns"}, 8, 4)
-gates_sub, tracks_sub, stacks_sub = array(SUB, 3.0, {"u": "VOUT", "s": "isns"}, 6, 3)
-gap(y)
-height = y
+gates, tracks, stacks, y = array(MAIN, 6.25, {"m": "VMAIN", "p": "mg", "s": "isns"}, 8, 4, GAP)
+gates_sub, tracks_sub, stacks_sub, height = array(SUB, 3.0, {"u": "VOUT", "s": "isns"}, 6, 3, y)
+gap(height)
 
 # WELL
 box("NWell", -0.62, 0.08, ROW_LENGTH + 0.62, height + 0.02)
@@ -152,7 +150,7 @@ for y_tie in (-1.5, height + 0.5):
     place("ptap1", {"w": f"{DRAIN_STACK_X + 1.4 - VIN_STACK_X + 1.4:g}u", "l": "1u"}, VIN_STACK_X - 1.4, y_tie)
 
 # VIN, VMAIN AND VOUT ON TOPMETAL1
-box("TopMetal1", VIN_STACK_X - 1.47, GAP / 2 - 1.05, VIN_STACK_X + 1.47, height - GAP / 2 + 1.05)
+box("TopMetal1", VIN_STACK_X - 1.47, GAP - 0.8 - 1.05, VIN_STACK_X + 1.47, height - 0.8 + 1.05)
 box("TopMetal1", DRAIN_STACK_X - 1.47, stacks[0] - 1.9, DRAIN_STACK_X + 1.47, stacks[-1] + 1.9)
 box("TopMetal1", DRAIN_STACK_X - 1.47, stacks_sub[0] - 1.47, DRAIN_STACK_X + 1.47, stacks_sub[-1] + 1.47)
 
