@@ -8,8 +8,9 @@ BLOCK_BENCHES := blk_bias blk_fvf blk_stage2 blk_modecmp blk_pass
 CORNERS := tt,slow_cold,fast_hot
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-LAYOUT_SCRIPTS := $(filter-out layout/view.py,$(wildcard layout/*.py))
+LAYOUT_SCRIPTS := $(filter-out layout/view.py layout/merge_fingers.py,$(wildcard layout/*.py))
 GDS := $(patsubst layout/%.py,build/layout/%.gds,$(LAYOUT_SCRIPTS))
+MERGED := build/merged/ldo_pass.spice
 
 .PHONY: all blocks layout layout-pictures test corners mismatch-handover
 
@@ -27,11 +28,16 @@ blocks:
 
 # LAYOUT
 # One script per drawn block. The GDS stays in build/ and is never committed.
-layout: $(GDS)
+layout: $(GDS) $(MERGED)
 
 build/layout/%.gds: layout/%.py
 	mkdir -p build/layout
 	$(KLAYOUT) -r $< -rd out=$@
+
+# Magic's netlist of a drawn array, with its fingers merged, is the one that the benches simulate.
+build/merged/%.spice: build/layout/%.gds layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/$*.toml $* -D merged=
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
 layout-pictures: $(GDS)
 	for gds in $(GDS); do \
