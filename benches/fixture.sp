@@ -10,8 +10,10 @@ vcas cas GND dc 1.2 $ keeps both cascodes in saturation down to VOUT = 1 V at 20
 
 * The output's 1.1 pF gate hangs on a unity buffer, so the reference charges only the diode's gate.
 * Charged by the reference itself, the gate lagged the named edge by up to 150 ns hot and then caught
-* up at four times its slope.
-ebuffer gate GND REF GND 1
+* up at four times its slope. The 1 kohm keeps a time constant of about 1 ns on the gate. Driven
+* straight from the ideal buffer, the operating points of stab, dc and psr stopped on a timestep too small.
+ebuffer gated GND REF GND 1
+rbuffer gated gate 1k
 
 * The reference never drops below 50 nA (0.5 to 0.6 uA of load), so the shared gate waits just
 * below conduction. From 0 V it held the load at zero for about 30 ns of a 1 us edge and then let

@@ -84,15 +84,38 @@ All figures are from the schematic, with junction areas and estimated wire loads
 
 Printed figures without a row, from the same whole run: the rising trip is 0.25 to 0.35 mA and the falling trip 0.13 to 0.19 mA over the corners (stab), x stands 0.208 V above the fold node at 20 mA at slow_cold (dc), M_MAIN carries 1 mA 43 to 45 ns after the load crosses the rising trip (step_up: load_trip_to_main_ns), and the delivered 1 us edge reads 799 ns from 10 to 90% at 20.2 mA/us (step_up: edge_ns, slope_ma_per_us). MODE reads 1.23 V in two-stage mode at tt (handover: mode_high_v).
 
+## Layout
+
+ldo_pass and ldo_fvf are drawn, each by one short KLayout script (layout/ldo_pass.py, layout/ldo_fvf.py) that places the kit's PCells and wires them. `make layout` writes the GDS to build/layout, and `make layout-pictures` draws the pictures below with layout/view.py. Nothing drawn or extracted is committed.
+
+| Block | Size | Matched groups |
+|---|---|---|
+| ldo_pass | 70.5 x 72.6 um | M_MAIN with Ms_main at its centre and Mpd spread through it (common centroid), M_SUB with Ms_sub at its centre, dummies at every row's ends |
+| ldo_fvf | 155.9 x 154 um | Mc1 around Mc2 and Mc3, the fold sink against its replica stack, the x load against its replica stack, the replica amplifier's pair and its loads, dummies at every row's ends; the six MIM capacitors over the devices |
+
+![ldo_pass](doc/layout_ldo_pass.png) ![ldo_fvf](doc/layout_ldo_fvf.png)
+
+Magic lists every finger of the pass arrays as a device of its own (702 in all), which made the stability bench run past its time limit. `make layout` therefore extracts ldo_pass with `signoff extract` and merges the parallel fingers of Magic's netlist into one device each (layout/merge_fingers.py, with all of Magic's wiring capacitance kept), and both configurations simulate that netlist (`extracted`), which signoff's LVS and pex checks compare with the schematic.
+
+The 20 mA paths are sized by the SG13G2 Process Specification, section 2.15 (Maximum Current Densities, 11 years at 105 C): 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1, 0.4 mA a via from Via1 to Via4 and 1.4 mA a TopVia1. VIN, VMAIN and VOUT leave the pass block on TopMetal1 buses 2.94 um wide (44 mA), each row's drain track is Metal3 of 3.55 to 6.8 um, and the via stacks carry 12.6 mA or more per row (doc/layout_pass.md has the whole table). Extraction has no wire resistance, so no run checks these numbers. ldo_fvf carries no DC current on VOUT.
+
+The kit's DRC deck that signoff's drc check runs holds the latch-up rules LU.a and LU.b and the wide-metal spacing rules (M1.e, M1.f, M2.e, M2.f and TopMetal2's), so we write no script of our own for them. The layout scripts place the well and substrate ties within 20 um of every active area and space wide lines by construction, and the deck judges them.
+
 ## Sign-off
 
-The design is judged by `signoff`, a tool that the project needs but does not contain. It is installed on the machine (`signoff help` describes it), together with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. The specification's limits are locked and included from signoff/ldo.toml, and signoff/pending lists every row, block and fault still open, each with its reason.
+The design is judged by `signoff`, a tool that the project needs but does not contain. It is installed on the machine (`signoff help` describes it), together with ngspice 45, KLayout, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The specification's limits are locked and included from signoff/ldo.toml, and signoff/pending lists every row, block and fault still open, each with its reason.
+
+| Configuration | What it judges |
+|---|---|
+| signoff/ldo.toml | every locked row and our own rows on the regulator, with ldo_fvf and ldo_pass extracted and the other blocks as schematics |
+| signoff/ldo_pass.toml, signoff/ldo_fvf.toml | DRC, LVS and extraction of each drawn block, and one row on that block alone |
+| signoff/crossings.toml | the block benches at the crossings of the specification's ranges (doc/crossings.md) |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
 ```
 make        # handover and 1 us step-up benches at tt
-make test   # what CI runs: own tests, then signoff run on every configuration
+make test   # what CI runs: own tests, make layout, then signoff run on every configuration
 ```
 
 `make blocks` runs each block's bench at tt. `make corners` and `make mismatch-handover` (the handover over 10 mismatch samples at tt) are longer runs kept outside CI, and write their results to build/.
@@ -104,13 +127,14 @@ make test   # what CI runs: own tests, then signoff run on every configuration
 | cir/ | hand-written SPICE, one block a file, and the top level ldo.sp |
 | benches/ | regulator testbenches, named as in the locked rows |
 | benches/blocks/ | a short testbench for each block |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| layout/ | one KLayout script per drawn block, the picture script and the finger merge |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | own tests (tests/run), with our test inputs in tests/cases/ and outside files in tests/fixtures/ |
 | doc/ | the design as built, the design review, and a note on each design failure (doc/failures/) |
 
 ## Notes
 
-- We simulate schematics with junction areas on every MOS and an estimated wire capacitance on every internal node until a block is drawn.
+- We simulate schematics with junction areas on every MOS and an estimated wire capacitance on every internal node until a block is drawn. ldo_fvf and ldo_pass are drawn and carry no estimated loads.
 - We hold a mode with the force inputs, never with `.nodeset`, because the comparator has one DC state near its trips. A bench prints a figure only when MODE reads the intended level.
 - We take idle currents from a settled transient. A failed operating point silently becomes a transient one and can leave the comparator's latch in between.
 - Decks that signoff runs carry no `.lib` or `.temp` lines. signoff adds the models, the temperature and `vdd` for each corner.
