@@ -163,7 +163,7 @@ The reviewers also checked the zero-load case after a burst (the sensed current 
 Review of the first circuit
 ---------------------------
 
-The landed schematic was read again, with the waveforms of the whole sign-off run and short ``signoff sim`` runs at tt, fast_hot and ss, 105 C, 1.5 V. Figures in the fix column come from the whole ``signoff run`` of signoff/ldo.toml on the schematic after the fixes, unless another run is named. Nothing is drawn yet, so no figure is extracted.
+The landed schematic was read again, with the waveforms of the whole sign-off run and short ``signoff sim`` runs at tt, fast_hot and ss, 105 C, 1.5 V. Figures in the fix column come from the whole ``signoff run`` of signoff/ldo.toml on the schematic after the fixes, unless another run is named. Figures marked extracted come from runs with ldo_fvf and ldo_pass drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +187,7 @@ The landed schematic was read again, with the waveforms of the whole sign-off ru
    * - B3
      - The undershoot is the latency of the mode change: at tt M_MAIN carried 1.25 mA only 47 ns after the load crossed the rising trip.
      - high
-     - Still open. The comparator decides in 8.4 to 8.7 ns (was 13), stage 2 turns on faster (N m / K of 6), and the load driver no longer steps. step_up reads 231.5 mV at tt, 206.0 mV at slow_cold and 254.6 mV at fast_hot, with 43 to 45 ns from the load crossing the trip to M_MAIN carrying 1 mA (load_trip_to_main_ns). Open in signoff/pending.
+     - Still open. The comparator decides in 8.4 to 8.7 ns (was 13), stage 2 turns on faster (N m / K of 6), and the load driver no longer steps. On the schematic step_up read 231.5 mV at tt, 206.0 mV at slow_cold and 254.6 mV at fast_hot. Extracted, ``signoff sim`` of step_up at fast_hot reads 273.3 mV, with 42.9 ns from the load crossing the trip to MODE and 54.7 ns to M_MAIN carrying 1 mA. Four attempts are recorded in the note on the undershoot. Open in signoff/pending.
      - step_up at every corner: undershoot_mv, load_trip_to_main_ns and trip_to_main_ns
    * - B4
      - The step driver's gate started at 0 V, so the load stayed at zero for 30 ns and then jumped 0.75 mA in 9 ns.
@@ -202,7 +202,7 @@ The landed schematic was read again, with the waveforms of the whole sign-off ru
    * - B6
      - handover read 44.7 mV at ss, 105 C, 1.5 V, its low point in FVF mode at the ramp's start.
      - high
-     - Not run at the crossing yet (crossings in signoff/pending). The driver of B4 is in place. At the sign-off corners handover reads 33.6 mV at tt and 31.3 mV at slow_cold, but 44.1 mV at fast_hot, where the mode change now kicks VOUT up (note on the handover at fast_hot); open in signoff/pending.
+     - Fixed. The load driver's output gate hangs on a buffer, so the load follows the slow ramp from its start, and 2.9 pF on the two-stage sink mirror's gate stops the kick at the rising trip (notes on the load driver and on the handover at fast_hot). Extracted, ``signoff sim`` of handover at fast_hot reads 34.2 mV. At the crossings see doc/crossings.md.
      - handover at every corner and at the crossings
    * - B7
      - The nine-unit sink of the two-stage units did not follow I_FA - I_F, so load_regulation read 0.538 mV/mA at fast_hot.
@@ -212,7 +212,7 @@ The landed schematic was read again, with the waveforms of the whole sign-off ru
    * - B8
      - ldo_pass holds 0 V sources and ldo_fvf holds the replica loop's probe, which LVS refuses.
      - medium
-     - Not fixed yet. It is part of drawing the core (layout_core in signoff/pending).
+     - Fixed. The replica amplifier's output vamp and vctrl are two pins of ldo_fvf, joined in cir/ldo.sp, and stab_replica builds the regulator from its blocks with the probe between them. M_MAIN's drain is a pin of its own (VMAIN), joined to VOUT in cir/ldo.sp, so step_up reads its current through a 0 V source in the bench. Both drawn blocks pass LVS in their own configurations, and the whole signoff run reads pm_replica 85.3 deg at fast_hot on the extracted ldo_fvf.
      - lvs of each drawn block, stab_replica on the extracted ldo_fvf
    * - B9
      - MODE swung to VIN and overdrove the 1.2 V domain that reads it.

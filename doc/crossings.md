@@ -82,3 +82,14 @@ signoff/crossings.toml keeps five block rows at the four crossing corners: the m
 ## Not run
 
 The comparator's mismatch rows were not run at the crossing corners. Since the nominal ratio is lowest at ss_hot_low, they will miss there at least as often as at slow_cold. Step and stability benches were not run at the crossings.
+
+## Handover after the mends
+
+Two changes after the table above closed the handover at the crossings. The load driver's output gate now hangs on a buffer, so the load follows the ramp from its start instead of lagging about 150 ns and catching up at four times the slope, and 2.9 pF on the gate of the two-stage sink mirror (c3) stops the kick at the rising trip. Command: `signoff sim benches/regulator_crossings.toml handover --corner ss_hot_low,ff_hot_low` (schematic, with the capacitor on c3).
+
+| Corner | vout_dev_mv | switches |
+|---|---|---|
+| ss_hot_low | 38.8 | 2 |
+| ff_hot_low | 34.8 | 2 |
+
+The dc bench, the step benches and stab were not run again at the crossings after these changes.
