@@ -4,7 +4,7 @@
 .subckt ldo_stage2 VIN GND x mg enb nbias pbias
 
 * COPY OF M_SUB
-xm2 d2x x VIN VIN sg13_hv_pmos w=72u l=0.4u ng=9 as=13.3p ad=12.2p ps=86u pd=81u $ K = 8.3 against M_SUB, so M_SUB carries 3.2 mA of 20 mA and x keeps 0.2 V above the fold at slow_cold
+xm2 d2x x VIN VIN sg13_hv_pmos w=72u l=0.4u ng=24 as=14.6p ad=13.7p ps=86u pd=81.1u $ K = 8.3 against M_SUB in its 3 um fingers, so M_SUB carries 3.2 mA of 20 mA and x keeps 0.2 V above the fold at slow_cold
 xmsw2 d2 enb d2x VIN sg13_hv_pmos w=70u l=0.4u ng=7 as=13.7p ad=11.9p ps=82u pd=78u $ switch on the drain side, so M2's source never moves and its gate capacitance does not kick x
 
 * NMOS MIRROR, GAIN 5

@@ -10,3 +10,7 @@ Runs:
 - `signoff sim benches/regulator_crossings.toml handover --corner ff_wcs` (40.804 mV before, 37.847 mV after)
 - `signoff sim signoff/crossings.toml blk_stage2 --corner ff_wcs,ss_bcs` (entry_sub_ma 0.3355 and 0.4174 before, 0.3777 and 0.4607 after)
 - `signoff sim benches/regulator_crossings.toml dc --corner ss_bcs` (x_headroom_v 0.2077 before, 0.2048 after)
+
+## After the pass block was drawn
+
+Drawing the pass block gave M_SUB 3 um fingers (was 10 um), which carry a little more current per um, so M2 with its 8 um fingers no longer copied M_SUB at exactly 1/8.3. `signoff run signoff/crossings.toml` then read a stage 2 gain of 3.66 at ss_bcs against the row's 3.8. M2 now has M_SUB's 3 um fingers (ng 24), and `signoff sim signoff/crossings.toml blk_stage2 --corner ss_bcs,ss_hot_low,ff_wcs,ff_hot_low` reads 3.84, 4.05, 4.95 and 4.41, with the main path entering at 0.38 to 0.46 mA of M_SUB.
