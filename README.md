@@ -52,37 +52,37 @@ The top level (cir/ldo.sp) only wires the five blocks. VSNS is joined to VOUT at
 
 ## Results
 
-All figures are from the schematic, with junction areas and estimated wire loads, in the whole `signoff run signoff/ldo.toml` unless the Run column names a `signoff sim` of one bench. Nothing is drawn or extracted yet, so no row is signed off. Each value is the worst over the three corners, and the corner that gave it is named. Rows marked open stand in signoff/pending.
+Figures are from the whole `signoff run signoff/ldo.toml` in the CI run of commit c7c1f0a, with ldo_fvf and ldo_pass drawn and extracted (the pass block as Magic's netlist with its fingers merged) and ldo_bias, ldo_stage2 and ldo_modecmp as schematics with estimated wire loads, unless the Run column names a `signoff sim` of one bench. Each value is the worst over the three corners, and the corner that gave it is named. Rows marked open stand in signoff/pending.
 
 | Figure | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| stab.pm_0ma_deg | at least 45 deg | 54.7 | fast_hot, 100 pF | schematic | signoff run |
-| stab.pm_100ua_deg | at least 45 deg | 77.7 | fast_hot, 100 pF | schematic | signoff run |
-| stab.pm_1ma_deg | at least 45 deg | 93.6 | fast_hot, 100 pF | schematic | signoff run |
-| stab.pm_20ma_deg | at least 45 deg | 95.5 | fast_hot, 100 pF | schematic | signoff run |
-| stab.pm_below_fvf_deg, pm_above_fvf_deg | at least 45 deg | 80.2, 88.1 | fast_hot, 100 pF | schematic | signoff run |
-| stab.pm_below_2st_deg, pm_above_2st_deg | at least 45 deg | 56.5, 74.7 | fast_hot, 100 pF | schematic | signoff run |
-| stab.pm_2st_min_deg (own row) | at least 45 deg | 56.5 | fast_hot, 100 pF | schematic | signoff run |
-| stab_replica.pm_deg | at least 45 deg | 85.3 | fast_hot | schematic | signoff run |
-| step_up.undershoot_mv | at most 250 mV | 254.6 (231.5 at tt), open | fast_hot | schematic | signoff run |
-| step_up_fast.undershoot_mv (stretch) | at most 250 mV | 416.1 | fast_hot | schematic | signoff run |
-| step_down.overshoot_mv | at most 200 mV | 105.4 | fast_hot | schematic | signoff run |
-| step_down.settle_us | at most 5 us | 2.31 | fast_hot | schematic | signoff run |
-| dc.load_reg_mv_per_ma | at most 0.5 mV/mA | 0.044 | tt | schematic | signoff run |
-| dc.vout_min_v, mean less 3 sigma of 30 samples | at least 1.16 V | 1.1747 at slow_cold, no value at fast_hot (3 runs stop), open | slow_cold | schematic | signoff sim of dc |
-| dc.vout_max_v, mean plus 3 sigma of 30 samples | at most 1.24 V | 1.2116 at tt, no value at fast_hot, open | tt | schematic | signoff sim of dc |
-| psr.psr_100k_db | at least 20 dB (25 stretch) | 21.4 | slow_cold, 1.5 V | schematic | signoff run |
-| iq.iq_ua | at most 80 uA | 77.0 | tt, 1.8 V | schematic | signoff run |
-| handover.vout_dev_mv (function_tt, function) | at most 40 mV | 33.6 at tt, 44.1 at fast_hot, open | fast_hot | schematic | signoff sim of handover |
-| handover.switches | exactly 2 | 2 | every corner | schematic | signoff sim of handover |
-| startup.settle_us | at most 50 us | 52.4, open | slow_cold | schematic | signoff run |
-| startup.peak_mv | at most 200 mV | 0.015 | slow_cold | schematic | signoff run |
-| blk_modecmp.hyst_ratio (own rows) | at least 1.4 | 1.55 nominal; 1.33 in 30 samples a corner, open | slow_cold | schematic | signoff sim of blk_modecmp |
-| blk_modecmp.trip_up_ua (own row) | at most 4 uA | 5.08 in 30 samples a corner, open | slow_cold | schematic | signoff sim of blk_modecmp |
-| blk_modecmp.trip_dn_ua (own row) | at least 1.2 uA | 1.51 in 30 samples a corner | tt | schematic | signoff sim of blk_modecmp |
+| stab.pm_0ma_deg | at least 45 deg | 54.2 | fast_hot, 100 pF | extracted core | signoff run |
+| stab.pm_100ua_deg | at least 45 deg | 77.4 | fast_hot, 100 pF | extracted core | signoff run |
+| stab.pm_1ma_deg | at least 45 deg | 93.6 | fast_hot, 100 pF | extracted core | signoff run |
+| stab.pm_20ma_deg | at least 45 deg | 95.4 | fast_hot, 100 pF | extracted core | signoff run |
+| stab.pm_below_fvf_deg, pm_above_fvf_deg | at least 45 deg | 80.3, 88.3 | fast_hot, 100 pF | extracted core | signoff run |
+| stab.pm_below_2st_deg, pm_above_2st_deg | at least 45 deg | 61.0, 73.1 | fast_hot, 100 pF | extracted core | signoff run |
+| stab.pm_2st_min_deg (own row) | at least 45 deg | 61.0 | fast_hot, 100 pF | extracted core | signoff run |
+| stab_replica.pm_deg | at least 45 deg | 85.3 | fast_hot | extracted core | signoff run |
+| step_up.undershoot_mv | at most 250 mV | 269.4, open (219.7 at tt) | fast_hot | extracted core | signoff run |
+| step_up_fast.undershoot_mv (stretch) | at most 250 mV | 447.6 | fast_hot | extracted core | signoff run |
+| step_down.overshoot_mv | at most 200 mV | 116.2 | fast_hot | extracted core | signoff run |
+| step_down.settle_us | at most 5 us | 2.42 | fast_hot | extracted core | signoff run |
+| dc.load_reg_mv_per_ma | at most 0.5 mV/mA | 0.084 | slow_cold | extracted core | signoff run |
+| dc.vout_min_v, vout_max_v, 3 sigma of 30 samples | 1.16 to 1.24 V | no value, open (4 of 90 runs stop) | tt, slow_cold | extracted core | signoff run |
+| psr.psr_100k_db | at least 20 dB (25 stretch) | 20.7 | slow_cold, 1.5 V | extracted core | signoff run |
+| iq.iq_ua | at most 80 uA | 76.9 | tt, 1.8 V | extracted core | signoff run |
+| handover.vout_dev_mv (function_tt, function) | at most 40 mV | about 35 at slow_cold and fast_hot; no value at tt (the run stops), open | tt | extracted core | signoff run |
+| startup.settle_us | at most 50 us | 53.8, open | slow_cold | extracted core | signoff run |
+| startup.peak_mv | at most 200 mV | 0.018 | slow_cold | extracted core | signoff run |
+| blk_modecmp.hyst_ratio (own rows) | at least 1.4 | 1.55 nominal; 1.33 in 30 samples a corner, open | slow_cold | schematic | signoff run |
+| blk_modecmp.trip_up_ua (own row) | at most 4 uA | 5.08 in 30 samples a corner, open | slow_cold | schematic | signoff run |
+| blk_modecmp.trip_dn_ua (own row) | at least 1.2 uA | 1.51 in 30 samples a corner | tt | schematic | signoff run |
+| blk_pass.sense_ratio_light (signoff/ldo_pass.toml) | 90 to 110 | 96.7 | slow_cold | extracted | signoff run of ldo_pass |
+| blk_fvf.vout_0ma_v (signoff/ldo_fvf.toml) | 1.16 to 1.24 V | 1.1943 | slow_cold | extracted | signoff run of ldo_fvf, before the c3 capacitor |
 | model.undershoot_err_pct | at most 20% | not built, open | | | |
 
-Printed figures without a row, from the same whole run: the rising trip is 0.25 to 0.35 mA and the falling trip 0.13 to 0.19 mA over the corners (stab), x stands 0.208 V above the fold node at 20 mA at slow_cold (dc), M_MAIN carries 1 mA 43 to 45 ns after the load crosses the rising trip (step_up: load_trip_to_main_ns), and the delivered 1 us edge reads 799 ns from 10 to 90% at 20.2 mA/us (step_up: edge_ns, slope_ma_per_us). MODE reads 1.23 V in two-stage mode at tt (handover: mode_high_v).
+Printed figures without a row: the delivered 1 us edge reads about 800 ns from 10 to 90% at 20.1 mA/us (step_up: edge_ns, slope_ma_per_us), and `signoff sim` of step_up at fast_hot with the extracted core reads 42.9 ns from the load crossing the rising trip to MODE and 54.7 ns to M_MAIN carrying 1 mA (load_trip_to_mode_ns, load_trip_to_main_ns). The crossings are in doc/crossings.md.
 
 ## Layout
 
@@ -91,7 +91,7 @@ ldo_pass and ldo_fvf are drawn, each by one short KLayout script (layout/ldo_pas
 | Block | Size | Matched groups |
 |---|---|---|
 | ldo_pass | 70.5 x 72.6 um | M_MAIN with Ms_main at its centre and Mpd spread through it (common centroid), M_SUB with Ms_sub at its centre, dummies at every row's ends |
-| ldo_fvf | 155.9 x 154 um | Mc1 around Mc2 and Mc3, the fold sink against its replica stack, the x load against its replica stack, the replica amplifier's pair and its loads, dummies at every row's ends; the six MIM capacitors over the devices |
+| ldo_fvf | 23,978 um2 (about 156 x 154 um) | Mc1 around Mc2 and Mc3, the fold sink against its replica stack, the x load against its replica stack, the replica amplifier's pair and its loads, dummies at every row's ends; the six MIM capacitors over the devices |
 
 ![ldo_pass](doc/layout_ldo_pass.png) ![ldo_fvf](doc/layout_ldo_fvf.png)
 
