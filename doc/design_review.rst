@@ -202,7 +202,7 @@ The landed schematic was read again, with the waveforms of the whole sign-off ru
    * - B6
      - handover read 44.7 mV at ss, 105 C, 1.5 V, its low point in FVF mode at the ramp's start.
      - high
-     - Fixed. The load driver's output gate hangs on a buffer, so the load follows the slow ramp from its start, and 2.9 pF on the two-stage sink mirror's gate stops the kick at the rising trip (notes on the load driver and on the handover at fast_hot). Extracted, ``signoff sim`` of handover at fast_hot reads 34.2 mV. At the crossings see doc/crossings.md.
+     - Fixed. The load driver's output gate hangs on a buffer, so the load follows the slow ramp from its start, and 2.9 pF on the two-stage sink mirror's gate stops the kick at the rising trip (notes on the load driver and on the handover at fast_hot). Extracted, ``signoff sim`` of handover at fast_hot reads 34.2 mV, and at the crossings see doc/crossings.md. In the CI run of c7c1f0a the handover at tt stopped on a timestep too small at 219.3 us after M2 took M_SUB's finger width, so the function rows stand in signoff/pending with that reason.
      - handover at every corner and at the crossings
    * - B7
      - The nine-unit sink of the two-stage units did not follow I_FA - I_F, so load_regulation read 0.538 mV/mA at fast_hot.
