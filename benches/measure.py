@@ -395,19 +395,24 @@ def steps(folder, name, main_trip):
         figure("load_trip_to_main_ns", (main[0] - tripped[0]) * 1e9)
 
 def dc(folder):
-    sweeps = [read_raw(Path(folder) / f"dc_{name}.raw") for name in ("up", "down")]
-    load = [vector(plot, "i(vload)") for plot in sweeps]
-    vout = [vector(plot, "v(vout)") for plot in sweeps]
-    inside = np.concatenate([within_load(current, voltage, 20e-3) for current, voltage in zip(load, vout)])
+    fvf, two = (read_raw(Path(folder) / f"dc_{name}.raw") for name in ("fvf", "2st"))
+    load = [vector(plot, "i(vload)") for plot in (fvf, two)]
+    vout = [vector(plot, "v(vout)") for plot in (fvf, two)]
+    if load[0].min() > 1e-6:
+        raise MeasureError("the FVF sweep never reaches zero load")
+    if load[1].max() < 20e-3:
+        raise MeasureError("the two-stage sweep never reaches 20 mA")
+    if load[0].max() < load[1].min():
+        raise MeasureError(f"the sweeps leave a gap from {load[0].max() * 1e3:g} to {load[1].min() * 1e3:g} mA")
+
+    inside = np.concatenate([vout[0][load[0] <= 20e-3], within_load(load[1], vout[1], 20e-3)])
     figure("vout_min_v", inside.min())
     figure("vout_max_v", inside.max())
     lightest = int(np.argmin(load[0]))
-    if load[0][lightest] > 1e-6:
-        raise MeasureError("the rising sweep never reaches zero load")
-    full = value_at(load[0], vout[0], 20e-3)
+    full = value_at(load[1], vout[1], 20e-3)
     figure("load_reg_mv_per_ma", abs(full - vout[0][lightest]) * 1e3 / 20)
-    headroom = vector(sweeps[0], "v(xldo.x)") - vector(sweeps[0], "v(xldo.xfvf.fold)")
-    figure("x_headroom_v", value_at(load[0], headroom, 20e-3))
+    headroom = vector(two, "v(xldo.x)") - vector(two, "v(xldo.xfvf.fold)")
+    figure("x_headroom_v", value_at(load[1], headroom, 20e-3))
 
 
 def psr(folder):

@@ -63,6 +63,7 @@ xmta tail nbias GND GND sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xmal1 o1d o1d VIN VIN sg13_hv_pmos w=40u l=8u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u $ wide for a low Vsg at 0.25 uA, long against mismatch and the drain-voltage offset
 xmal2 o1 o1d VIN VIN sg13_hv_pmos w=40u l=8u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
 xco1 o1 GND cap_cmim w=66u l=66u $ 6.4 pF to ground puts the crossing near 20 kHz, so the replica loop does not pass its own supply ripple to vctrl at 100 kHz
+xmsu VIN VREF o1 GND sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ start-up: lifts o1 to VREF less a threshold at power-up, faster than the pair's 0.5 uA can, and is off once o1 settles
 
 * LEVEL SHIFT
 xmsf VIN o1 vamp GND sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u $ wide follower drops o1 by a small Vgs, so o1 stays below VIN - 0.15 V at 1.5 V

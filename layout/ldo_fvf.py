@@ -165,7 +165,8 @@ B = mos("hvn", 1, 8, "o1", "vrep", "sb")
 DUMMY_PAIR = mos("hvn", 1, 8, "GND", "GND", "GND")
 nmos.add([DUMMY_PAIR, A, B, B, A, DUMMY_PAIR, mos("hvn", 1, 2, "tail", "nbias", "GND"),
           mos("hvn", 2, 2, "vamp", "nbias", "GND"),
-          mos("hvn", 10, 1, "VIN", "o1", "vamp"), mos("hvn", 10, 1, "VIN", "o1", "vamp")],
+          mos("hvn", 10, 1, "VIN", "o1", "vamp"), mos("hvn", 10, 1, "VIN", "o1", "vamp"),
+          mos("hvn", 1, 1, "VIN", "VREF", "o1")],
          tie=ptap, tgo=True)
 
 # HV NMOS: fold sink xmfa (A) against xmfr (R) and xmfr2 (S)

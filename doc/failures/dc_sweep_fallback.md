@@ -1,5 +1,21 @@
-# Mismatch samples of dc stop at the falling trip
+# The solver stopped at the comparator's trips
 
-With the replica changes, `signoff sim` of dc at fast_hot with 30 samples stopped in samples 3 and 23. The falling sweep reached 0.3 mA, where the comparator leaves two-stage mode, Newton failed, and the fallback transient stopped with 'timestep too small' (trouble with node vref). The rising sweep of both samples completed. The same deck had run all 30 samples at fast_hot with a start-up device on o1, which then made one sample fail at tt instead, so the failure moves with small changes anywhere in the circuit.
+A dc sweep crosses the comparator's hysteresis, where the DC solution jumps from one mode to the other. With mismatch, `signoff sim` of dc stopped in 1 to 4 of 30 samples at a corner, at the rising trip of the up sweep (0.3 to 0.4 mA) or at the falling trip of the down sweep. Newton failed at the sweep point, and the fallback transient then stopped with 'timestep too small'. The handover at tt stopped the same way at 219.3 us, near the falling trip on the ramp down, after M2 took M_SUB's finger width. Which sample failed moved with small changes anywhere in the circuit, for example a start-up device on o1 that is off in DC.
 
-This is open. The sweep crosses the comparator's hysteresis, where the DC solution jumps, and the fallback transient is the only path across. Holding the mode with the force inputs for each half of the sweep, or a smaller step near the trips, are the candidates.
+ngspice names vref in most of these messages. vref is the first node in the netlist's order that had not converged, and nothing is wrong there: a scratch handover with every node saved showed det and n1 of the comparator in their switching region at the stop, while vref had moved by microvolts.
+
+Scratch runs of the failing decks showed:
+
+- handover at tt completes with a 5 ns maximum step, with gmin at 1e-14, with reltol at 1e-5, or with a 1 Tohm shunt on every node, and stops with the trapezoidal method or with 40 Newton iterations a time point.
+- The three dc samples that stopped at tt (2, 17 and 18) complete with the 1 Tohm shunt.
+- With the shunt, sample 3 at fast_hot still stopped at the rising trip, and completes with 500 Newton iterations a sweep point (itl2) or with gmin at 1e-14.
+- A 10 Gohm shunt moved VOUT by 0.6 mV. The 1 Tohm shunt moved none of the nominal dc figures in their fourth decimal.
+- With the shunt and 500 Newton iterations a sweep point, the whole dc run with 30 samples a corner still stopped in 2 of 90 samples (tt 23 and slow_cold 27), now at the rising trip, and took three times as long. Ramping the sources in the fallback transient did not help either.
+- A slow transient ramp, 22 mA in 1 ms each way, read VOUT within 0.1 mV of the dc sweep but stopped at the falling trip at tt. With ideal resistors in place of the kit's four resistors it completed, and with only two of them replaced it stopped at the other trip. A 50 ns maximum step also completed it, at four times the run time.
+
+Fix, in two parts:
+
+- signoff/ldo.toml runs every bench with `rshunt=1e12`. The handover then completes at tt, slow_cold and fast_hot (35.4, 35.1 and 34.9 mV in `signoff sim` of handover).
+- The dc bench no longer crosses the hysteresis. It holds FVF mode with FORCE_FVF from zero to 0.6 mA, past every rising trip, and two-stage mode with FORCE_2ST from 22 mA down to 0.1 mA, below every falling trip. Every DC point of the regulator lies on one of the two curves, and the extra points near the trips can only widen the window. Where the curves overlap they agree with the old sweeps within 0.01 mV at tt and fast_hot. `signoff sim` of dc with 30 samples a corner completes all 93 runs in about 2.5 minutes (the old sweep took 10 to 28 minutes) and reads vout_low 1.1730 V at slow_cold and vout_high 1.2187 V at fast_hot, both at 3 sigma.
+
+The transient through the trips is still sensitive to small changes, so the stab and step_up benches, which find the trip currents with dc sweeps at the nominal corners, are watched in every sign-off run.
