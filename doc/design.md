@@ -21,8 +21,8 @@ This note records how the first transistor-level circuit differs from the plan t
 
 ## Mode comparator (ldo_modecmp)
 
-- isns is mirrored at a gain of 5 while the load rises in FVF mode and 3 in two-stage mode, against four PMOS reference units plus seven switched hysteresis units, all at 1 um by 0.5 um. The rising decision takes 8.4 to 8.7 ns (was 13), but the smaller units spread the trips by 13 to 15% (one sigma), so the own rows over mismatch miss at slow_cold (see signoff/pending).
-- Trips at tt: 0.29 mA rising and 0.15 mA falling (from stab). The ratio of the block's trips is 1.55 to 1.71 over the corners.
+- isns is mirrored at a gain of 5 in both modes (NMOS units of 1 um by 0.6 um) against ten PMOS reference units plus five switched hysteresis units of 0.5 um by 0.5 um, so the hysteresis ratio depends on PMOS matching alone (see the note on the comparator's mismatch). The rising decision takes 8.8 to 9.1 ns at the sign-off corners and 9.9 ns at ss_hot_low.
+- The block's trips are 2.74 to 2.79 uA rising and 1.81 to 1.83 uA falling at the sign-off corners, with a ratio of 1.50 to 1.53. Over 30 mismatch samples a corner they stay within 2.01 to 3.86 uA and 1.28 to 2.68 uA, with the ratio at 1.44 or more.
 - MODE comes from an HV inverter supplied by VOUT, so it swings to 1.2 V for the domain that reads it.
 - FORCE_FVF pulls isns low and FORCE_2ST pulls the detection node low, so FORCE_2ST wins. The force inputs are for test only. With two-stage mode forced at zero load the loop has 27 to 35 degrees at 100 pF, because the two-stage units are meant for loads above the falling trip.
 
