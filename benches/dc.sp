@@ -12,7 +12,7 @@ cload VOUT 0 {cload}
 * MODE HELD
 * A sweep through the comparator's hysteresis asks Newton to jump from one mode to the other, and
 * that failed in some mismatch samples. Each mode is held instead: FVF mode from zero to 0.6 mA,
-* past every rising trip, and two-stage mode from 22 mA down to 0.1 mA, below every falling trip.
+* past every rising trip, and two-stage mode from 22 mA down to 0.05 mA, below every falling trip.
 * Every DC point of the regulator lies on one of the two curves, and the points of a mode beyond
 * its own trip only widen the window.
 vforce_2st force_2st 0 dc 0
@@ -31,7 +31,7 @@ dc iload 0 60u 2u
 write dc_fvf.raw v(vout) i(vload) v(xldo.x) v(xldo.xfvf.fold)
 alter vforce_fvf dc = 0
 alter vforce_2st dc = 1.2
-dc iload 2.2m 5u -15u
+dc iload 2.195m 5u -15u
 write dc_2st.raw v(vout) i(vload) v(xldo.x) v(xldo.xfvf.fold)
 .endc
 .end

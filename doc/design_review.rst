@@ -177,17 +177,17 @@ The landed schematic was read again, with the waveforms of the whole sign-off ru
    * - B1
      - C_M ran from x to VSNS, Mc1's source, so one loop closed on VSNS's side of the Tian probe and the return ratio had right-half-plane poles. The margin code folded the phase by 360 degrees. With C_M on VOUT, fast_hot at 100 pF read 44.8 deg at 0 mA and 42.3 deg at 0.9 I_dn in two-stage mode.
      - high
-     - Fixed. C_M lands on VOUT through a zero resistor (6 kohm in FVF mode, 2 kohm with 2 pF across it in two-stage mode), and three two-stage units replace four. The margin code refuses a phase that rises more than 90 degrees above its low-frequency value. Lowest margins: 54.7 deg at 0 mA and 56.5 deg at 0.9 I_dn in two-stage mode (fast_hot, 100 pF). Not yet extracted (layout_core).
+     - Fixed. C_M lands on VOUT through a zero resistor (6 kohm in FVF mode, 2 kohm with 2 pF across it in two-stage mode), and three two-stage units replace four. The margin code refuses a phase that rises more than 90 degrees above its low-frequency value. Lowest margins on the schematic: 54.7 deg at 0 mA and 56.5 deg at 0.9 I_dn in two-stage mode (fast_hot, 100 pF). Extracted, the whole signoff run at 5464f18 reads 54.1 deg at 0 mA and 59.4 deg as the lowest two-stage margin (fast_hot, 100 pF).
      - stab: every point at every corner, 20 and 100 pF
    * - B2
      - The replica amplifier's two tails, 800 kohm apart, set about 80% of the VOUT variance (sigma 12 to 29 mV).
      - high
-     - Fixed at tt and slow_cold. One tail with 400 kohm from each source, replica copies of four times the area, a longer amplifier mirror. ``signoff sim`` of dc with 30 samples read 1.1809 / 1.2116 V at tt and 1.1747 / 1.2069 V at slow_cold (sigma 4.6 mV at tt). At fast_hot 3 of 30 runs stop in the fallback transient near the falling trip, so the row has no value there; open in signoff/pending.
+     - Fixed. One tail with 400 kohm from each source, replica copies of four times the area, a longer amplifier mirror. The dc bench holds each mode over its own range, because sweeps through the hysteresis stopped in some samples (note on the solver at the trips). Extracted, the whole signoff run at 5464f18 reads vout_low 1.1730 V at slow_cold and vout_high 1.2186 V at fast_hot, at 3 sigma of 30 samples.
      - dc with 30 samples at every corner (rows vout_low and vout_high)
    * - B3
      - The undershoot is the latency of the mode change: at tt M_MAIN carried 1.25 mA only 47 ns after the load crossed the rising trip.
      - high
-     - Still open. The comparator decides in 8.4 to 8.7 ns (was 13), stage 2 turns on faster (N m / K of 6), and the load driver no longer steps. On the schematic step_up read 231.5 mV at tt, 206.0 mV at slow_cold and 254.6 mV at fast_hot. Extracted, ``signoff sim`` of step_up at fast_hot reads 273.3 mV, with 42.9 ns from the load crossing the trip to MODE and 54.7 ns to M_MAIN carrying 1 mA. Four attempts are recorded in the note on the undershoot. Open in signoff/pending.
+     - Still open. The comparator decides in 8.4 to 8.7 ns (was 13), stage 2 turns on faster (N m / K of 6), and the load driver no longer steps. On the schematic step_up read 231.5 mV at tt, 206.0 mV at slow_cold and 254.6 mV at fast_hot. Extracted, the whole signoff run at 5464f18 reads 267.5 mV at fast_hot, with 42.0 ns from the load crossing the trip to MODE and 54.2 ns to M_MAIN carrying 1 mA. Four attempts are recorded in the note on the undershoot. Open in signoff/pending.
      - step_up at every corner: undershoot_mv, load_trip_to_main_ns and trip_to_main_ns
    * - B4
      - The step driver's gate started at 0 V, so the load stayed at zero for 30 ns and then jumped 0.75 mA in 9 ns.
@@ -202,7 +202,7 @@ The landed schematic was read again, with the waveforms of the whole sign-off ru
    * - B6
      - handover read 44.7 mV at ss, 105 C, 1.5 V, its low point in FVF mode at the ramp's start.
      - high
-     - Fixed. The load driver's output gate hangs on a buffer, so the load follows the slow ramp from its start, and 2.9 pF on the two-stage sink mirror's gate stops the kick at the rising trip (notes on the load driver and on the handover at fast_hot). Extracted, ``signoff sim`` of handover at fast_hot reads 34.2 mV, and at the crossings see doc/crossings.md. In the CI run of c7c1f0a the handover at tt stopped on a timestep too small at 219.3 us after M2 took M_SUB's finger width, so the function rows stand in signoff/pending with that reason.
+     - Fixed. The load driver's output gate hangs on a buffer, so the load follows the slow ramp from its start, and 2.9 pF on the two-stage sink mirror's gate stops the kick at the rising trip (notes on the load driver and on the handover at fast_hot). Extracted, the whole signoff run at 5464f18 reads at most 34.1 mV and two switches at every corner, and at the crossings see doc/crossings.md. The handover at tt had stopped on a timestep too small at the falling trip in the CI run of c7c1f0a; the solver's shunt and gmin mend it (note on the solver at the trips).
      - handover at every corner and at the crossings
    * - B7
      - The nine-unit sink of the two-stage units did not follow I_FA - I_F, so load_regulation read 0.538 mV/mA at fast_hot.

@@ -52,37 +52,39 @@ The top level (cir/ldo.sp) only wires the five blocks. VSNS is joined to VOUT at
 
 ## Results
 
-Figures are from the whole `signoff run signoff/ldo.toml` in the CI run of commit c7c1f0a, with ldo_fvf and ldo_pass drawn and extracted (the pass block as Magic's netlist with its fingers merged) and ldo_bias, ldo_stage2 and ldo_modecmp as schematics with estimated wire loads, unless the Run column names a `signoff sim` of one bench. Each value is the worst over the three corners, and the corner that gave it is named. Rows marked open stand in signoff/pending.
+Figures are from the whole `signoff run signoff/ldo.toml` at commit 5464f18, with ldo_fvf and ldo_pass drawn and extracted (the pass block as Magic's netlist with its fingers merged) and ldo_bias, ldo_stage2 and ldo_modecmp as schematics with estimated wire loads, unless the Run column names another run. Its verdict was SIGNOFF OPEN, with undershoot and model_undershoot failing, both on the pending list. Each value is the worst over the three corners, and the corner that gave it is named. Rows marked open stand in signoff/pending.
 
 | Figure | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| stab.pm_0ma_deg | at least 45 deg | 54.2 | fast_hot, 100 pF | extracted core | signoff run |
+| stab.pm_0ma_deg | at least 45 deg | 54.1 | fast_hot, 100 pF | extracted core | signoff run |
 | stab.pm_100ua_deg | at least 45 deg | 77.4 | fast_hot, 100 pF | extracted core | signoff run |
 | stab.pm_1ma_deg | at least 45 deg | 93.6 | fast_hot, 100 pF | extracted core | signoff run |
 | stab.pm_20ma_deg | at least 45 deg | 95.4 | fast_hot, 100 pF | extracted core | signoff run |
-| stab.pm_below_fvf_deg, pm_above_fvf_deg | at least 45 deg | 80.3, 88.3 | fast_hot, 100 pF | extracted core | signoff run |
-| stab.pm_below_2st_deg, pm_above_2st_deg | at least 45 deg | 61.0, 73.1 | fast_hot, 100 pF | extracted core | signoff run |
-| stab.pm_2st_min_deg (own row) | at least 45 deg | 61.0 | fast_hot, 100 pF | extracted core | signoff run |
+| stab.pm_below_fvf_deg, pm_above_fvf_deg | at least 45 deg | 78.8, 86.3 | fast_hot, 100 pF | extracted core | signoff run |
+| stab.pm_below_2st_deg, pm_above_2st_deg | at least 45 deg | 59.4, 68.0 | fast_hot, 100 pF | extracted core | signoff run |
+| stab.pm_2st_min_deg (own row) | at least 45 deg | 59.4 | fast_hot, 100 pF | extracted core | signoff run |
 | stab_replica.pm_deg | at least 45 deg | 85.3 | fast_hot | extracted core | signoff run |
-| step_up.undershoot_mv | at most 250 mV | 269.4, open (219.7 at tt) | fast_hot | extracted core | signoff run |
-| step_up_fast.undershoot_mv (stretch) | at most 250 mV | 447.6 | fast_hot | extracted core | signoff run |
-| step_down.overshoot_mv | at most 200 mV | 116.2 | fast_hot | extracted core | signoff run |
-| step_down.settle_us | at most 5 us | 2.42 | fast_hot | extracted core | signoff run |
+| step_up.undershoot_mv | at most 250 mV | 267.5, open (219.7 at tt) | fast_hot | extracted core | signoff run |
+| step_up_fast.undershoot_mv (stretch) | at most 250 mV | 443.3 | fast_hot | extracted core | signoff run |
+| step_down.overshoot_mv | at most 200 mV | 113.8 | fast_hot | extracted core | signoff run |
+| step_down.settle_us | at most 5 us | 2.41 | fast_hot | extracted core | signoff run |
 | dc.load_reg_mv_per_ma | at most 0.5 mV/mA | 0.084 | slow_cold | extracted core | signoff run |
-| dc.vout_min_v, vout_max_v, 3 sigma of 30 samples | 1.16 to 1.24 V | no value, open (4 of 90 runs stop) | tt, slow_cold | extracted core | signoff run |
+| dc.vout_min_v, 3 sigma of 30 samples | at least 1.16 V | 1.1730 | slow_cold | extracted core | signoff run |
+| dc.vout_max_v, 3 sigma of 30 samples | at most 1.24 V | 1.2186 | fast_hot | extracted core | signoff run |
 | psr.psr_100k_db | at least 20 dB (25 stretch) | 20.7 | slow_cold, 1.5 V | extracted core | signoff run |
-| iq.iq_ua | at most 80 uA | 76.9 | tt, 1.8 V | extracted core | signoff run |
-| handover.vout_dev_mv (function_tt, function) | at most 40 mV | about 35 at slow_cold and fast_hot; no value at tt (the run stops), open | tt | extracted core | signoff run |
-| startup.settle_us | at most 50 us | 53.8, open | slow_cold | extracted core | signoff run |
-| startup.peak_mv | at most 200 mV | 0.018 | slow_cold | extracted core | signoff run |
-| blk_modecmp.hyst_ratio (own rows) | at least 1.4 | 1.55 nominal; 1.33 in 30 samples a corner, open | slow_cold | schematic | signoff run |
-| blk_modecmp.trip_up_ua (own row) | at most 4 uA | 5.08 in 30 samples a corner, open | slow_cold | schematic | signoff run |
-| blk_modecmp.trip_dn_ua (own row) | at least 1.2 uA | 1.51 in 30 samples a corner | tt | schematic | signoff run |
-| blk_pass.sense_ratio_light (signoff/ldo_pass.toml) | 90 to 110 | 96.7 | slow_cold | extracted | signoff run of ldo_pass |
-| blk_fvf.vout_0ma_v (signoff/ldo_fvf.toml) | 1.16 to 1.24 V | 1.1943 | slow_cold | extracted | signoff run of ldo_fvf, before the c3 capacitor |
+| iq.iq_ua | at most 80 uA | 76.8 | tt, 1.8 V | extracted core | signoff run |
+| handover.vout_dev_mv (function_tt, function) | at most 40 mV | 34.1 (34.1 at tt) | slow_cold | extracted core | signoff run |
+| handover.switches | exactly 2 | 2 | every corner | extracted core | signoff run |
+| startup.settle_us | at most 50 us | 44.9 | slow_cold | extracted core | signoff run |
+| startup.peak_mv | at most 200 mV | 0.0075 | slow_cold | extracted core | signoff run |
+| blk_modecmp.hyst_ratio (own rows) | at least 1.4 | 1.504 nominal; 1.440 in 30 samples a corner | slow_cold | schematic | signoff run |
+| blk_modecmp.trip_up_ua (own row) | at most 4 uA | 3.86 in 30 samples a corner | slow_cold | schematic | signoff run |
+| blk_modecmp.trip_dn_ua (own row) | at least 1.2 uA | 1.28 in 30 samples a corner | slow_cold | schematic | signoff run |
+| blk_pass.sense_ratio_light (signoff/ldo_pass.toml) | 90 to 110 | 96.7 | slow_cold | extracted | signoff run of ldo_pass in the CI run of c7c1f0a |
+| blk_fvf.vout_0ma_v (signoff/ldo_fvf.toml) | 1.16 to 1.24 V | 1.1943 | slow_cold | extracted | signoff run of ldo_fvf at 81f15ed's layout |
 | model.undershoot_err_pct | at most 20% | not built, open | | | |
 
-Printed figures without a row: the delivered 1 us edge reads about 800 ns from 10 to 90% at 20.1 mA/us (step_up: edge_ns, slope_ma_per_us), and `signoff sim` of step_up at fast_hot with the extracted core reads 42.9 ns from the load crossing the rising trip to MODE and 54.7 ns to M_MAIN carrying 1 mA (load_trip_to_mode_ns, load_trip_to_main_ns). The crossings are in doc/crossings.md.
+Printed figures without a row: the delivered 1 us edge reads about 800 ns from 10 to 90% at 20.1 mA/us (step_up: edge_ns, slope_ma_per_us). At fast_hot the load crosses the rising trip (0.225 mA) 42.0 ns before MODE rises and 54.2 ns before M_MAIN carries 1 mA (load_trip_to_mode_ns, load_trip_to_main_ns). The crossings are in doc/crossings.md.
 
 ## Layout
 

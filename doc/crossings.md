@@ -77,11 +77,7 @@ Every stab row holds at every corner after the change. The figures before it are
 
 ## Rows kept
 
-signoff/crossings.toml keeps five block rows at the four crossing corners: the main path's entry (at least 0.37 mA), stage 2's gain at 2 mA (at least 3.8, for the x headroom), M_MAIN's drive (at least 30 mA), the hysteresis ratio (at least 1.4) and the rising decision (at most 10 ns). Its whole run takes about a minute. The handover at ss_hot_low and ff_hot_low is listed in signoff/pending.
-
-## Not run
-
-The comparator's mismatch rows were not run at the crossing corners. Since the nominal ratio is lowest at ss_hot_low, they will miss there at least as often as at slow_cold. Step and stability benches were not run at the crossings.
+signoff/crossings.toml keeps five block rows at the four crossing corners: the main path's entry (at least 0.37 mA), stage 2's gain at 2 mA (at least 3.8, for the x headroom), M_MAIN's drive (at least 30 mA), the hysteresis ratio (at least 1.4) and the rising decision (at most 10 ns). Since the comparator's rework it also keeps the comparator's three mismatch rows of signoff/ldo.toml over 30 samples at each crossing. Its whole run takes about two minutes.
 
 ## Handover after the mends
 
@@ -93,3 +89,30 @@ Two changes after the table above closed the handover at the crossings. The load
 | ff_hot_low | 34.8 | 2 |
 
 The dc bench, the step benches and stab were not run again at the crossings after these changes.
+
+## After the comparator's rework
+
+The mode comparator was reworked for its mismatch (see the failure note on the comparator's trip spread), and the solver runs with a 1 Tohm shunt and a gmin of 1e-14 S (see the note on the solver at the trips). `signoff run signoff/crossings.toml` at the crossings, the comparator on the schematic:
+
+| Figure | ff_hot_low | ss_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| blk_modecmp.trip_up_ua | 2.96 | 2.29 | 2.74 | 2.79 |
+| blk_modecmp.trip_dn_ua | 1.97 | 1.52 | 1.82 | 1.83 |
+| blk_modecmp.hyst_ratio | 1.504 | 1.507 | 1.504 | 1.528 |
+| blk_modecmp.delay_up_ns | 8.69 | 9.92 | 8.97 | 9.09 |
+| blk_stage2.entry_sub_ma, lowest | | | | 0.380 |
+| blk_stage2.gain_at_2ma, lowest | | | 3.84 | |
+| blk_pass.main_ma, lowest | | 34.4 | | |
+
+Over 30 samples at each crossing the rising trip stays at or below 3.86 uA (ss_bcs sample 12) and the ratio at or above 1.440 (ss_bcs sample 12). The falling trip reads 1.192 uA in ss_hot_low sample 5, 1 of 120 samples under our own limit of 1.2 uA, because the reference units carry least at ss, 105 C and 1.5 V. The row trip_falling_mismatch stands in signoff/pending with that figure, and no attempt at it is made yet.
+
+`signoff sim benches/regulator_crossings.toml handover dc --corner ff_hot_low,ss_hot_low,ss_bcs,ff_wcs`, every block on the schematic, with the dc bench then holding two-stage mode down to 0.1 mA (now 0.05 mA):
+
+| Corner | handover.vout_dev_mv | switches | dc.vout_min_v | dc.vout_max_v | dc.load_reg_mv_per_ma | dc.x_headroom_v |
+|---|---|---|---|---|---|---|
+| ff_hot_low | 34.8 | 2 | 1.1984 | 1.2013 | 0.070 | 0.408 |
+| ss_hot_low | 38.9 | 2 | 1.1937 | 1.1978 | 0.169 | 0.232 |
+| ss_bcs | 25.2 | 2 | 1.1928 | 1.1947 | 0.084 | 0.215 |
+| ff_wcs | 32.2 | 2 | 1.2009 | 1.2037 | 0.050 | 0.945 |
+
+The step benches and stab were not run at the crossings.

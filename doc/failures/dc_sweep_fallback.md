@@ -16,6 +16,8 @@ Scratch runs of the failing decks showed:
 Fix, in two parts:
 
 - signoff/ldo.toml runs every bench with `rshunt=1e12`. The handover then completes at tt, slow_cold and fast_hot (35.4, 35.1 and 34.9 mV in `signoff sim` of handover).
-- The dc bench no longer crosses the hysteresis. It holds FVF mode with FORCE_FVF from zero to 0.6 mA, past every rising trip, and two-stage mode with FORCE_2ST from 22 mA down to 0.1 mA, below every falling trip. Every DC point of the regulator lies on one of the two curves, and the extra points near the trips can only widen the window. Where the curves overlap they agree with the old sweeps within 0.01 mV at tt and fast_hot. `signoff sim` of dc with 30 samples a corner completes all 93 runs in about 2.5 minutes (the old sweep took 10 to 28 minutes) and reads vout_low 1.1730 V at slow_cold and vout_high 1.2187 V at fast_hot, both at 3 sigma.
+- The dc bench no longer crosses the hysteresis. It holds FVF mode with FORCE_FVF from zero to 0.6 mA, past every rising trip, and two-stage mode with FORCE_2ST from 22 mA down to 0.05 mA, below every falling trip. Every DC point of the regulator lies on one of the two curves, and the extra points near the trips can only widen the window. Where the curves overlap they agree with the old sweeps within 0.01 mV at tt and fast_hot. `signoff sim` of dc with 30 samples a corner completes all 93 runs in about 2.5 minutes (the old sweep took 10 to 28 minutes) and reads vout_low 1.1730 V at slow_cold and vout_high 1.2187 V at fast_hot, both at 3 sigma.
 
-The transient through the trips is still sensitive to small changes, so the stab and step_up benches, which find the trip currents with dc sweeps at the nominal corners, are watched in every sign-off run.
+The new mode comparator (see the note on its mismatch) then made the trip sweeps of stab and step_up stop at tt and the handover stop at fast_hot, with the shunt in place. Scratch copies of the three failing decks completed with gmin at 1e-14 S beside the shunt, while without the shunt stab stopped at tt, and with a 100 Gohm shunt stab stopped too. signoff/ldo.toml and signoff/crossings.toml now run with `rshunt=1e12 gmin=1e-14`, and the whole `signoff run signoff/ldo.toml` at 5464f18 gave a value for every row at every corner and sample.
+
+The transient through the trips stays sensitive to small changes, so the stab and step_up benches, which find the trip currents with dc sweeps at the nominal corners, are watched in every sign-off run.

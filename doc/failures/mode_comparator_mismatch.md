@@ -47,3 +47,5 @@ Two-stage mode now runs the ten reference units against gain 5, so the comparato
 | delay_up_ns, nominal | at most 10 ns at the crossings | 8.79 | 8.87 | 9.09 | 8.69 (ff_hot_low), 9.92 (ss_hot_low), 8.87 (ss_bcs), 9.09 (ff_wcs) |
 
 Every row is met, but the margins are small. Sample 12 sits 3.5% under the rising limit at slow_cold and sample 5 6% over the falling one, and the decision at ss_hot_low takes 0.1 ns longer than before, 0.08 ns inside its row. The rising decision is 0.2 to 0.45 ns slower at the sign-off corners than with the old units. The rising trip is about 0.8 uA lower, though, so a load ramp of 0.2 uA/ns in isns reaches it about 4 ns sooner, and the step's decision comes earlier overall.
+
+In the regulator, the new comparator first made the trip sweeps of stab and step_up stop at tt and the handover stop at fast_hot, each at a trip. A gmin of 1e-14 S beside the 1 Tohm shunt let all of them pass (see the note on the solver at the trips). The whole `signoff run signoff/ldo.toml` at 5464f18 then reads the load's trip at 0.225 mA at fast_hot (step_up's trip_ma), the step's undershoot at 267.5 mV at fast_hot (269.4 mV before), 41.9 ns from the load crossing the trip to MODE, and 59.4 deg as the lowest two-stage margin (61.0 deg before), with every other row met.
