@@ -33,7 +33,7 @@ The top level (cir/ldo.sp) only wires the five blocks. VSNS is joined to VOUT at
 
 - FVF mode. Mc1, a common-gate LV PMOS with its source at VSNS and its gate at vctrl, carries the control current. The fold Mf passes the rest of the fold current into x, which drives M_SUB. A quarter-scale replica FVF with its own slow amplifier sets vctrl so that VOUT follows VREF.
 - Two-stage mode. M2, a copy of M_SUB at 1/8.3 with its gate on x, drives an NMOS mirror of gain 5 that pulls mg down against an offset current, so M_SUB carries about 3.2 mA of 20 mA. M_MAIN therefore enters from zero current only above the rising trip and is off again before the load falls back to the lower trip, which keeps the handover free of steps. Three more Mc1 units join the fold, with a sink copied from the replica so that VOUT does not step, and the loop's bandwidth and supply rejection rise by 1.75 where the pass devices are strong. C_M runs from x to VOUT in series with a zero resistor, 6 kohm in FVF mode and 2 kohm in two-stage mode, and stays a Miller capacitor in both modes.
-- Mode change. Ms_sub and Ms_main copy both pass currents into isns at about 1/100, so ldo_modecmp compares the whole load current with its reference in either mode. The rising trip is 0.25 to 0.35 mA and the falling trip 0.13 to 0.19 mA over the corners.
+- Mode change. Ms_sub and Ms_main copy both pass currents into isns at about 1/100, so ldo_modecmp compares the whole load current with its reference in either mode. The rising trip is about 0.22 mA and the falling trip 0.13 mA at the three sign-off corners (stab: i_up_ma, i_dn_ma in the whole signoff run at 5464f18).
 - Force inputs. FORCE_2ST holds two-stage mode and FORCE_FVF holds FVF mode, and FORCE_2ST wins if both are high. They are for test only: they let the stability bench hold a mode on either side of the hysteresis band. Two-stage mode held below the falling trip has too little margin (27 to 35 degrees at zero load and 100 pF), so the chip must not use FORCE_2ST to pre-enable two-stage mode.
 
 ## Ports
