@@ -15,7 +15,7 @@ xenv VIN VREF IBIAS MODE 0 bench_env
 xbias VIN 0 IBIAS VOUT nbias pbias vcasn ldo_bias
 xfvf VIN 0 VOUT VSNS VREF x en enb nbias pbias vcasn vamp vctrl ldo_fvf
 xstage2 VIN 0 x mg enb nbias pbias ldo_stage2
-xmodecmp VIN 0 VOUT isns nbias pbias FORCE_2ST 0 en enb MODE ldo_modecmp
+xmodecmp VIN 0 VOUT isns nbias FORCE_2ST 0 en enb MODE ldo_modecmp
 xpass VIN 0 VOUT VOUT x mg isns ldo_pass
 vforce2st FORCE_2ST 0 dc 0
 vsense VSNS VOUT dc 0

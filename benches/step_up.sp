@@ -15,7 +15,7 @@ xenv VIN VREF IBIAS MODE 0 bench_env
 xbias VIN 0 IBIAS VOUT nbias pbias vcasn ldo_bias
 xfvf VIN 0 VOUT VSNS VREF x en enb nbias pbias vcasn vctrl vctrl ldo_fvf
 xstage2 VIN 0 x mg enb nbias pbias ldo_stage2
-xmodecmp VIN 0 VOUT isns nbias pbias 0 0 en enb MODE ldo_modecmp
+xmodecmp VIN 0 VOUT isns nbias 0 0 en enb MODE ldo_modecmp
 xpass VIN 0 VOUT VMAIN x mg isns ldo_pass
 vmain VOUT VMAIN dc 0
 vsense VSNS VOUT dc 0

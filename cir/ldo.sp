@@ -3,6 +3,6 @@
 xbias VIN GND IBIAS VOUT nbias pbias vcasn ldo_bias
 xfvf VIN GND VOUT VSNS VREF x en enb nbias pbias vcasn vctrl vctrl ldo_fvf $ the replica amplifier's follower output vamp joins vctrl here, so a bench can open the replica loop between the two pins
 xstage2 VIN GND x mg enb nbias pbias ldo_stage2
-xmodecmp VIN GND VOUT isns nbias pbias FORCE_2ST FORCE_FVF en enb MODE ldo_modecmp
+xmodecmp VIN GND VOUT isns nbias FORCE_2ST FORCE_FVF en enb MODE ldo_modecmp
 xpass VIN GND VOUT VOUT x mg isns ldo_pass $ M_MAIN's drain pin VMAIN joins VOUT here
 .ends ldo

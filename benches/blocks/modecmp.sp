@@ -22,7 +22,7 @@ cisns isns 0 30f
 vf2 FORCE_2ST 0 pwl(0 0 120u 0 120.1u 1.2 130u 1.2 130.1u 0 136u 0 136.1u 1.2 141u 1.2)
 vff FORCE_FVF 0 pwl(0 0 125u 0 125.1u 1.2 130u 1.2 130.1u 0 131u 0 131.1u 1.2 141u 1.2)
 
-xcmp vincmp 0 VOUT isns nbias pbias FORCE_2ST FORCE_FVF en enb MODE ldo_modecmp
+xcmp vincmp 0 VOUT isns nbias FORCE_2ST FORCE_FVF en enb MODE ldo_modecmp
 
 * NEXT STAGE
 cen en 0 50f
