@@ -177,17 +177,17 @@ The landed schematic was read again, with the waveforms of the whole sign-off ru
    * - B1
      - C_M ran from x to VSNS, Mc1's source, so one loop closed on VSNS's side of the Tian probe and the return ratio had right-half-plane poles. The margin code folded the phase by 360 degrees. With C_M on VOUT, fast_hot at 100 pF read 44.8 deg at 0 mA and 42.3 deg at 0.9 I_dn in two-stage mode.
      - high
-     - Fixed. C_M lands on VOUT through a zero resistor (6 kohm in FVF mode, 2 kohm with 2 pF across it in two-stage mode), and three two-stage units replace four. The margin code refuses a phase that rises more than 90 degrees above its low-frequency value. Lowest margins on the schematic: 54.7 deg at 0 mA and 56.5 deg at 0.9 I_dn in two-stage mode (fast_hot, 100 pF). Extracted, the whole signoff run at 5464f18 reads 54.1 deg at 0 mA and 59.4 deg as the lowest two-stage margin (fast_hot, 100 pF).
+     - Fixed. C_M lands on VOUT through a zero resistor (6 kohm in FVF mode, 2 kohm with 2 pF across it in two-stage mode), and three two-stage units replace four. The margin code refuses a phase that rises more than 90 degrees above its low-frequency value. Lowest margins on the schematic: 54.7 deg at 0 mA and 56.5 deg at 0.9 I_dn in two-stage mode (fast_hot, 100 pF). Extracted, the whole signoff run at 6d93ff6 reads 54.1 deg at 0 mA and 58.9 deg as the lowest two-stage margin (fast_hot, 100 pF).
      - stab: every point at every corner, 20 and 100 pF
    * - B2
      - The replica amplifier's two tails, 800 kohm apart, set about 80% of the VOUT variance (sigma 12 to 29 mV).
      - high
-     - Fixed. One tail with 400 kohm from each source, replica copies of four times the area, a longer amplifier mirror. The dc bench holds each mode over its own range, because sweeps through the hysteresis stopped in some samples (note on the solver at the trips). Extracted, the whole signoff run at 5464f18 reads vout_low 1.1730 V at slow_cold and vout_high 1.2186 V at fast_hot, at 3 sigma of 30 samples.
+     - Fixed. One tail with 400 kohm from each source, replica copies of four times the area, a longer amplifier mirror. The dc bench holds each mode over its own range, because sweeps through the hysteresis stopped in some samples (note on the solver at the trips). Extracted, the whole signoff run at 6d93ff6 reads vout_low 1.1730 V at slow_cold and vout_high 1.2186 V at fast_hot, at 3 sigma of 30 samples.
      - dc with 30 samples at every corner (rows vout_low and vout_high)
    * - B3
      - The undershoot is the latency of the mode change: at tt M_MAIN carried 1.25 mA only 47 ns after the load crossed the rising trip.
      - high
-     - Still open. The comparator decides in 8.4 to 8.7 ns (was 13), stage 2 turns on faster (N m / K of 6), and the load driver no longer steps. On the schematic step_up read 231.5 mV at tt, 206.0 mV at slow_cold and 254.6 mV at fast_hot. Extracted, the whole signoff run at 5464f18 reads 267.5 mV at fast_hot, with 42.0 ns from the load crossing the trip to MODE and 54.2 ns to M_MAIN carrying 1 mA. Four attempts are recorded in the note on the undershoot. Open in signoff/pending.
+     - Still open. The comparator decides in 8.4 to 8.7 ns (was 13), stage 2 turns on faster (N m / K of 6), and the load driver no longer steps. On the schematic step_up read 231.5 mV at tt, 206.0 mV at slow_cold and 254.6 mV at fast_hot. Extracted, the whole signoff run at 6d93ff6 reads 267.2 mV at fast_hot and 250.3 mV at tt, with 42.2 ns from the load crossing the trip to MODE and 54.3 ns to M_MAIN carrying 1 mA. Four attempts are recorded in the note on the undershoot. Open in signoff/pending.
      - step_up at every corner: undershoot_mv, load_trip_to_main_ns and trip_to_main_ns
    * - B4
      - The step driver's gate started at 0 V, so the load stayed at zero for 30 ns and then jumped 0.75 mA in 9 ns.
@@ -197,17 +197,17 @@ The landed schematic was read again, with the waveforms of the whole sign-off ru
    * - B5
      - x stood only 0.089 V above the fold at 20 mA at ss, 105 C, 1.5 V, and 0.099 V at slow_cold.
      - high
-     - Fixed on the schematic corners. N m / K is 6 (M2 at K = 8.3, mirror gain 5), so M_SUB carries about 3.2 mA of 20 mA. x_headroom_v reads 0.208 V at slow_cold (0.193 V in the lowest mismatch sample), and a scratch operating point at ss, 105 C, 1.5 V read 0.223 V. The crossing itself is not run yet (crossings in signoff/pending).
+     - Fixed on the schematic corners. N m / K is 6 (M2 at K = 8.3, mirror gain 5), so M_SUB carries about 3.2 mA of 20 mA. x_headroom_v reads 0.208 V at slow_cold (0.193 V in the lowest mismatch sample), and a scratch operating point at ss, 105 C, 1.5 V read 0.223 V. At the crossings, ``signoff sim`` of benches/regulator_crossings.toml dc at 6d93ff6 reads 0.232 V at ss_hot_low and 0.215 V at ss_bcs, the lowest (doc/crossings.md).
      - dc: x_headroom_v at every corner and at the crossings
    * - B6
      - handover read 44.7 mV at ss, 105 C, 1.5 V, its low point in FVF mode at the ramp's start.
      - high
-     - Fixed. The load driver's output gate hangs on a buffer, so the load follows the slow ramp from its start, and 2.9 pF on the two-stage sink mirror's gate stops the kick at the rising trip (notes on the load driver and on the handover at fast_hot). Extracted, the whole signoff run at 5464f18 reads at most 34.1 mV and two switches at every corner, and at the crossings see doc/crossings.md. The handover at tt had stopped on a timestep too small at the falling trip in the CI run of c7c1f0a; the solver's shunt and gmin mend it (note on the solver at the trips).
+     - Fixed. The load driver's output gate hangs on a buffer, so the load follows the slow ramp from its start, and 2.9 pF on the two-stage sink mirror's gate stops the kick at the rising trip (notes on the load driver and on the handover at fast_hot). Extracted, the whole signoff run at 6d93ff6 reads at most 34.2 mV and two switches at every corner, and at the crossings see doc/crossings.md. The handover at tt had stopped on a timestep too small at the falling trip in the CI run of c7c1f0a; the solver's shunt and gmin mend it (note on the solver at the trips). Over 10 mismatch samples at tt (``make mismatch-handover`` at 6d93ff6) three samples read 40.3 to 43.2 mV and one stops, because each sample's DC offset adds to the dip; function_mismatch is open in signoff/pending (doc/handover_mismatch.md).
      - handover at every corner and at the crossings
    * - B7
      - The nine-unit sink of the two-stage units did not follow I_FA - I_F, so load_regulation read 0.538 mV/mA at fast_hot.
      - medium
-     - Fixed. The sink is a mirror of a copy of Mc2, so it tracks the fold difference. load_reg_mv_per_ma reads 0.044 mV/mA at tt, 0.033 at slow_cold and 0.021 at fast_hot.
+     - Fixed. The sink is a mirror of a copy of Mc2, so it tracks the fold difference. load_reg_mv_per_ma reads 0.044 mV/mA at tt, 0.033 at slow_cold and 0.021 at fast_hot. Extracted, the whole signoff run at 6d93ff6 reads at most 0.084 mV/mA (slow_cold), and the crossings at most 0.169 mV/mA (ss_hot_low).
      - dc at every corner (row load_regulation)
    * - B8
      - ldo_pass holds 0 V sources and ldo_fvf holds the replica loop's probe, which LVS refuses.

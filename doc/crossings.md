@@ -1,6 +1,6 @@
 # Crossings of the specification's ranges
 
-The three sign-off corners hold process, supply, temperature and passives together (slow with wcs passives at 1.5 V and -40 C, fast with bcs passives at 2.0 V and 105 C). The specification's ranges also allow them to cross, so we ran every block's short bench once at four more corners, and the regulator's dc and handover benches at the same corners. Every run is on the schematic, with no mismatch, and with I_off at 300 uA unless a line says otherwise.
+The three sign-off corners hold process, supply, temperature and passives together (slow with wcs passives at 1.5 V and -40 C, fast with bcs passives at 2.0 V and 105 C). The specification's ranges also allow them to cross, so we ran every block's short bench once at four more corners, and the regulator's dc and handover benches at the same corners. Every run is on the schematic, without mismatch unless a section names samples, and with I_off at 300 uA unless a line says otherwise.
 
 ## Corners
 
@@ -104,7 +104,7 @@ The mode comparator was reworked for its mismatch (see the failure note on the c
 | blk_stage2.gain_at_2ma, lowest | | | 3.84 | |
 | blk_pass.main_ma, lowest | | 34.4 | | |
 
-Over 30 samples at each crossing the rising trip stays at or below 3.86 uA (ss_bcs sample 12) and the ratio at or above 1.440 (ss_bcs sample 12). The falling trip reads 1.192 uA in ss_hot_low sample 5, 1 of 120 samples under our own limit of 1.2 uA, because the reference units carry least at ss, 105 C and 1.5 V. The row trip_falling_mismatch stands in signoff/pending with that figure, and no attempt at it is made yet.
+Over 30 samples at each crossing the rising trip stayed at or below 3.86 uA (ss_bcs sample 12) and the ratio at or above 1.440 (ss_bcs sample 12). The falling trip read 1.192 uA in ss_hot_low sample 5, 1 of 120 samples under our own limit of 1.2 uA, because the reference units carried least at ss, 105 C and 1.5 V. The next section gives the fix.
 
 `signoff sim benches/regulator_crossings.toml handover dc --corner ff_hot_low,ss_hot_low,ss_bcs,ff_wcs`, every block on the schematic, with the dc bench then holding two-stage mode down to 0.1 mA (now 0.05 mA):
 
@@ -114,5 +114,32 @@ Over 30 samples at each crossing the rising trip stays at or below 3.86 uA (ss_b
 | ss_hot_low | 38.9 | 2 | 1.1937 | 1.1978 | 0.169 | 0.232 |
 | ss_bcs | 25.2 | 2 | 1.1928 | 1.1947 | 0.084 | 0.215 |
 | ff_wcs | 32.2 | 2 | 1.2009 | 1.2037 | 0.050 | 0.945 |
+
+The step benches and stab were not run at the crossings.
+
+## With the comparator's own reference diode
+
+The reference and hysteresis units of ldo_modecmp now copy a local diode of the same units fed from nbias (see the failure note on the comparator's mismatch, section on the falling trip at ss, 105 C and 1.5 V). `signoff run signoff/crossings.toml` at 6d93ff6, the comparator on the schematic, read every row met:
+
+| Figure | ff_hot_low | ss_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| blk_modecmp.trip_up_ua | 2.752 | 2.798 | 2.797 | 2.668 |
+| blk_modecmp.trip_dn_ua | 1.825 | 1.875 | 1.861 | 1.745 |
+| blk_modecmp.hyst_ratio | 1.508 | 1.492 | 1.503 | 1.529 |
+| blk_modecmp.delay_up_ns | 9.28 | 9.84 | 9.34 | 9.72 |
+| blk_stage2.entry_sub_ma | 0.385 | 0.401 | 0.463 | 0.380 |
+| blk_stage2.gain_at_2ma | 4.41 | 4.05 | 3.84 | 4.95 |
+| blk_pass.main_ma | 49.0 | 34.4 | 36.0 | 146.5 |
+
+The nominal trips come from `signoff sim` of blk_modecmp at the four crossings at the same commit. Over 30 samples at each crossing the rising trip stays at or below 3.754 uA (ss_bcs sample 17), the falling trip at or above 1.270 uA (ss_bcs sample 30) and the ratio at or above 1.432 (ss_bcs sample 17), so trip_falling_mismatch is met and left signoff/pending.
+
+`signoff sim benches/regulator_crossings.toml handover dc --corner ff_hot_low,ss_hot_low,ss_bcs,ff_wcs --samples 0` at 6d93ff6, every block on the schematic:
+
+| Corner | handover.vout_dev_mv | switches | dc.vout_min_v | dc.vout_max_v | dc.load_reg_mv_per_ma | dc.x_headroom_v |
+|---|---|---|---|---|---|---|
+| ff_hot_low | 34.8 | 2 | 1.1984 | 1.2014 | 0.070 | 0.408 |
+| ss_hot_low | 38.8 | 2 | 1.1937 | 1.1980 | 0.169 | 0.232 |
+| ss_bcs | 25.2 | 2 | 1.1928 | 1.1948 | 0.084 | 0.215 |
+| ff_wcs | 32.2 | 2 | 1.2009 | 1.2038 | 0.050 | 0.945 |
 
 The step benches and stab were not run at the crossings.
