@@ -38,10 +38,13 @@ xrz2 cmy VOUT GND rppd w=1u l=15.4u $ 4 kohm more in FVF mode
 xmrz cmy enb VOUT VIN sg13_hv_pmos w=40u l=0.4u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u $ shorts xrz2 in two-stage mode; its channel carries no DC
 
 * TWO-STAGE UNITS
-xmc1e1 fold2 vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three more units raise gm_c by 1.75 at the same density, so vctrl stays put
-xmc1e2 fold2 vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmc1e3 fold2 vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmsw2c fold en fold2 GND sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u $ joins the units to the fold in two-stage mode
+xmc1e1 fold vctrl s2 VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three more units raise gm_c by 1.75 at the same density, so vctrl stays put
+xmc1e2 fold vctrl s2 VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drains stay on the fold in both modes: a drain switch let them float up to VSNS in FVF mode
+xmc1e3 fold vctrl s2 VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ and dumped that charge into the fold at the mode change, lifting x
+xmsw2c1 s2 enb VSNS VSNS sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ source switch in four units, about 2 mV at the units' 7.5 uA, so the units carry about 1% less
+xmsw2c2 s2 enb VSNS VSNS sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ off in FVF mode with enb at VIN, where s2 rests near 0.68 V, so every |VGS| stays under 1.65 V
+xmsw2c3 s2 enb VSNS VSNS sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsw2c4 s2 enb VSNS VSNS sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * TWO-STAGE SINK
 * The units need an extra sink of exactly I_FA - I_F, which no nbias copy gives over the corners.

@@ -3,6 +3,7 @@ import pya
 # Matched groups, each of one unit size, dummies at the row ends:
 #   control pair   Mc1 (xmc1a..d), its two-stage units (xmc1e1..e3), Mc2 and Mc3, LV PMOS 2u/4u
 #                  in three rows. Mc1 sits at the four corners around Mc2, so both share one centroid.
+#                  The two-stage units' source switches (LV PMOS 2u/0.13u) end the third row, in its well.
 #   fold sink      xmfa against the replica stack xmfr/xmfr2, HV NMOS 2u/2u, four rows point-mirrored
 #                  about the array centre, with xmfr and xmfr2 swapped in the mirrored rows.
 #   x load         xmxl against xmxr/xmxr2, HV PMOS 4u/2u, arranged like the fold sink.
@@ -30,7 +31,7 @@ MOS = {
 TRACK_PITCH = 0.7
 COLUMN_PITCH = 0.8
 PORTS = "VIN GND VOUT VSNS VREF x en enb nbias pbias vcasn vamp vctrl".split()
-INNER = "fold foldr sfr xr sxr vrep cmz cmy fold2 c3 n3 n3s sink2 o1d o1 sa sb tail".split()
+INNER = "fold foldr sfr xr sxr vrep cmz cmy s2 c3 n3 n3s sink2 o1d o1 sa sb tail".split()
 
 tracks = []      # (net, y, x_min, x_max) on Metal2
 tie_ends = []    # (net, y, x_min, x_max) on Metal1
@@ -154,7 +155,6 @@ nmos.add([mos("lvn", 4, 4, "GND", "GND", "GND"), F, F, mos("lvn", 4, 4, "n3s", "
 # HV NMOS: cascodes and switches
 nmos.add([mos("hvn", 10, 0.45, "x", "vcasn", "fold"), mos("hvn", 10, 0.45, "x", "vcasn", "fold"),
           mos("hvn", 5, 0.45, "xr", "vcasn", "foldr"),
-          mos("hvn", 5, 0.45, "fold", "en", "fold2"), mos("hvn", 5, 0.45, "fold", "en", "fold2"),
           mos("hvn", 4, 0.45, "fold", "en", "sink2"),
           mos("hvn", 2, 0.45, "c3", "vcasn", "n3"), mos("hvn", 1, 0.45, "n3", "VIN", "n3s")],
          tie=ptap, tgo=True)
@@ -198,7 +198,7 @@ def resistor(kind, length, bends, x, y_body, ends):
 
 
 # Eight legs of 35.685 um and seven bends make the schematic's 294 um in the kit's model.
-y_res = nmos.y + 4.8
+y_res = nmos.y + 5.5  # the resistors' terminal lines fall between the PMOS tracks that cross to the channel
 nmos.y = resistor("rhigh", 35.685, 7, 2.0, y_res, [("sa", y_res - 3.2), ("tail", y_res - 0.8)])
 resistor("rhigh", 35.685, 7, 14.0, y_res, [("sb", y_res - 4.0), ("tail", y_res - 0.8)])
 resistor("rppd", 7.7, 0, 26.0, y_res, [("cmz", y_res - 1.6), ("cmy", y_res + 9.5)])
@@ -213,13 +213,15 @@ pmos.y = 9.5  # above the Metal4 lines of the lower capacitors
 # LV PMOS: control pair, Mc2 at the centre of Mc1's four units
 unit_pitch = 4 + 0.68 + 0.7
 a = mos("lvp", 2, 4, "fold", "vctrl", "VSNS")
-e = mos("lvp", 2, 4, "fold2", "vctrl", "VSNS")
+e = mos("lvp", 2, 4, "fold", "vctrl", "s2")
 dummy_sense = mos("lvp", 2, 4, "VSNS", "VSNS", "VSNS")
 dummy_replica = mos("lvp", 2, 4, "vrep", "vrep", "vrep")
 pmos.add([dummy_sense, a, e, e, a, dummy_sense], tie=("VSNS", "ntap1"), well="VSNS")
 pmos.add([dummy_replica, mos("lvp", 2, 4, "c3", "vctrl", "vrep"), mos("lvp", 2, 4, "foldr", "vctrl", "vrep"),
           dummy_replica, dummy_replica], x0=pmos.x0 + unit_pitch / 2, tie=("vrep", "ntap1"), well="vrep")
-pmos.add([dummy_sense, a, e, dummy_sense, a, dummy_sense], tie=("VSNS", "ntap1"), well="VSNS")
+switch = mos("lvp", 2, 0.13, "s2", "enb", "VSNS")
+pmos.add([dummy_sense, a, e, dummy_sense, a, dummy_sense, switch, switch, switch, switch],
+         tie=("VSNS", "ntap1"), well="VSNS")
 
 # HV PMOS: one VIN well from here up
 ntap = ("VIN", "ntap1")
