@@ -33,6 +33,12 @@ let step = 0
 compose forces_2st values 0 0 0 0 0 1 0 0 1 1 1 1 1 1 1 1 1 1 1
 compose forces_fvf values 0 0 0 0 0 0 1 0 0 0 0 0 0 0 0 0 0 0 0
 compose targets values 0 100u 1m 20m 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+* The first operating point of each point holds its mode with a force input, and the later two run
+* with the point's own forces. The free points beside the hysteresis band (4 at 0.9 I_dn in FVF mode,
+* 7 at 1.1 I_up in two-stage mode) so start from their own mode, and their op only has to release the
+* force: the solver's transient fallback stopped on the unforced jump across the band at tt.
+compose holds_2st values 0 0 0 0 0 1 0 1 1 1 1 1 1 1 1 1 1 1 1
+compose holds_fvf values 0 0 0 0 1 0 1 0 0 0 0 0 0 0 0 0 0 0 0
 
 * TRIP CURRENTS
 * MODE is read against half of VOUT, which holds whether MODE swings to VOUT or to VIN.
@@ -63,15 +69,22 @@ end
 save i(vload) v(mode) v(vout) v(vsns) i(vprobe)
 while k < length(targets)
   let target = targets[k]
-  let level = forces_2st[k]*1.2
-  alter vforce2st dc = $&level
-  let level = forces_fvf[k]*1.2
-  alter vforcefvf dc = $&level
 
   * The mirror's ratio is corrected twice from the operating point, so the load lands on its target.
   let ref = target/ratio
   let step = 0
   while step < 3
+    if step < 1
+      let level = holds_2st[k]*1.2
+      alter vforce2st dc = $&level
+      let level = holds_fvf[k]*1.2
+      alter vforcefvf dc = $&level
+    else
+      let level = forces_2st[k]*1.2
+      alter vforce2st dc = $&level
+      let level = forces_fvf[k]*1.2
+      alter vforcefvf dc = $&level
+    end
     alter iload dc = $&ref
     op
     if target > 0

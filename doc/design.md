@@ -9,7 +9,7 @@ This note records how the first transistor-level circuit differs from the plan t
 - A zero resistor in series with C_M holds the margin at light load. It is 6 kohm in FVF mode, where its zero sits beside the output pole. A PMOS switch leaves 2 kohm in two-stage mode, because there the pass devices' gm of tens of mS would lift the loop above unity near 100 MHz, and 2 pF across that part shorts it above 40 MHz. The lowest margins in the whole signoff run are 54.7 degrees at 0 mA and 56.5 degrees at 0.9 I_dn in two-stage mode (fast_hot, 100 pF). A larger resistor delays x behind VOUT through the gate capacitance on x and cost undershoot.
 - The replica is a quarter-scale FVF: quarter copies of the fold sink, the x load and the cascode, and a small replica pass device (20 um) that closes its loop, with 0.6 pF from xr to vrep. Mc2 then carries exactly the same fold difference (I_FA - I_F) / 4 as each Mc1 unit, so VOUT does not depend on how well a lone current source matches that difference. Because that difference is a third of I_FA, the copies' mismatch reaches VOUT three times over, so the fold sink copy and the x load copy are each two devices in series at the main devices' length, with four times the area of a single quarter copy.
 - The replica amplifier is a single stage: an HV NMOS pair (2 um by 8 um) at 0.25 uA a side, 400 kohm from each source to one shared tail, a wide PMOS mirror (40 um by 8 um), 6.4 pF from o1 to ground and an NMOS follower to vctrl. With one tail its mismatch is common mode. Two separate tails with the resistor between the sources had set about 80% of the VOUT variance (scratch sensitivity run at tt). The loop crosses at 14 to 28 kHz with 85 to 88 degrees (`signoff sim` of stab_replica at each corner). A faster replica loop copies the replica's own supply ripple onto vctrl at 100 kHz and cost 5 to 7 dB of rejection. vctrl carries 8 pF.
-- Two-stage units. In two-stage mode an NMOS switch joins three more Mc1 units to the fold, and a second switch joins a sink of three quarters of I_FA - I_F, so gm_c rises by 1.75 at the same density and vctrl does not move. The regulator's GBW, and so its rejection at 100 kHz and the slew of x, rise with it. Four units held only about 49 degrees at 0.9 I_dn in two-stage mode at fast_hot and 100 pF, and three cost about 2.5 dB of rejection (21.4 dB at slow_cold in the whole signoff run). The switches sit on the drain side, because a head or foot switch kicked nbias and pbias through the gate capacitance of the switched sources. The control current rises from about 8 to 14 uA in two-stage mode.
+- Two-stage units. In two-stage mode four small LV PMOS switches join the sources of three more Mc1 units to VSNS, and an NMOS switch joins a sink of three quarters of I_FA - I_F, so gm_c rises by 1.75 at the same density and vctrl does not move. The regulator's GBW, and so its rejection at 100 kHz and the slew of x, rise with it. Four units held only about 49 degrees at 0.9 I_dn in two-stage mode at fast_hot and 100 pF, and three cost about 2.5 dB of rejection (21.4 dB at slow_cold in the whole signoff run). The sink's switch sits on its drain side, because a foot switch kicked nbias through the gate capacitance of the switched devices. The units' switches sit on their sources, so the units' drains stay on the fold: with a drain switch they floated up to VSNS in FVF mode and dumped that charge into the fold at the mode change, which lifted x and VOUT fell (see the note on the handover with mismatch). Their gates hang on vctrl, which 8 pF holds. The control current rises from about 8 to 14 uA in two-stage mode.
 - The two-stage sink is a mirror of Mc3, a copy of Mc2 at Mc2's gate and source, scaled by three. It follows the fold difference over the corners, where an nbias copy did not, and Mc3 runs in both modes (2.1 uA) so that the sink is ready at the mode change. Its gate c3 carries 2.9 pF of MIM to ground. When sink2 joins the fold, xmfa2 leaves triode and its gate charge kicked c3 up, so the sink overshot and VOUT rose about 40 mV at fast_hot. With the capacitor, `signoff sim signoff/ldo.toml handover --corner fast_hot` reads 35.0 mV with the drawn ldo_fvf (40.8 mV on the schematic without it).
 
 ## Second stage (ldo_stage2)
