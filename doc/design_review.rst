@@ -177,17 +177,17 @@ The landed schematic was read again, with the waveforms of the whole sign-off ru
    * - B1
      - C_M ran from x to VSNS, Mc1's source, so one loop closed on VSNS's side of the Tian probe and the return ratio had right-half-plane poles. The margin code folded the phase by 360 degrees. With C_M on VOUT, fast_hot at 100 pF read 44.8 deg at 0 mA and 42.3 deg at 0.9 I_dn in two-stage mode.
      - high
-     - Fixed. C_M lands on VOUT through a zero resistor (6 kohm in FVF mode, 2 kohm with 2 pF across it in two-stage mode), and three two-stage units replace four. The margin code refuses a phase that rises more than 90 degrees above its low-frequency value. Lowest margins on the schematic: 54.7 deg at 0 mA and 56.5 deg at 0.9 I_dn in two-stage mode (fast_hot, 100 pF). Extracted, the whole signoff run at 6d93ff6 reads 54.1 deg at 0 mA and 58.9 deg as the lowest two-stage margin (fast_hot, 100 pF).
+     - Fixed. C_M lands on VOUT through a zero resistor (6 kohm in FVF mode, 2 kohm with 2 pF across it in two-stage mode), and three two-stage units replace four. The margin code refuses a phase that rises more than 90 degrees above its low-frequency value. Lowest margins on the schematic: 54.7 deg at 0 mA and 56.5 deg at 0.9 I_dn in two-stage mode (fast_hot, 100 pF). Extracted, the whole signoff run at 5609256 reads 54.7 deg at 0 mA and 58.9 deg as the lowest two-stage margin (fast_hot, 100 pF).
      - stab: every point at every corner, 20 and 100 pF
    * - B2
      - The replica amplifier's two tails, 800 kohm apart, set about 80% of the VOUT variance (sigma 12 to 29 mV).
      - high
-     - Fixed. One tail with 400 kohm from each source, replica copies of four times the area, a longer amplifier mirror. The dc bench holds each mode over its own range, because sweeps through the hysteresis stopped in some samples (note on the solver at the trips). Extracted, the whole signoff run at 6d93ff6 reads vout_low 1.1730 V at slow_cold and vout_high 1.2186 V at fast_hot, at 3 sigma of 30 samples.
+     - Fixed. One tail with 400 kohm from each source, replica copies of four times the area, a longer amplifier mirror. The dc bench holds each mode over its own range, because sweeps through the hysteresis stopped in some samples (note on the solver at the trips). Extracted, the whole signoff run at 5609256 reads vout_low 1.1768 V at slow_cold and vout_high 1.2178 V at fast_hot, at 3 sigma of 30 samples.
      - dc with 30 samples at every corner (rows vout_low and vout_high)
    * - B3
      - The undershoot is the latency of the mode change: at tt M_MAIN carried 1.25 mA only 47 ns after the load crossed the rising trip.
      - high
-     - Still open. The comparator decides in 8.4 to 8.7 ns (was 13), stage 2 turns on faster (N m / K of 6), and the load driver no longer steps. On the schematic step_up read 231.5 mV at tt, 206.0 mV at slow_cold and 254.6 mV at fast_hot. Extracted, the whole signoff run at 6d93ff6 reads 267.2 mV at fast_hot and 250.3 mV at tt, with 42.2 ns from the load crossing the trip to MODE and 54.3 ns to M_MAIN carrying 1 mA. Four attempts are recorded in the note on the undershoot. Open in signoff/pending.
+     - Fixed. The comparator decides in 8.4 to 8.7 ns (was 13), stage 2 turns on faster (N m / K of 6), and the load driver no longer steps. On the schematic step_up read 231.5 mV at tt, 206.0 mV at slow_cold and 254.6 mV at fast_hot. Extracted, the whole signoff run at 6d93ff6 read 267.2 mV at fast_hot. Switching the two-stage units at their sources, so that their floating drains no longer lift x at the mode change, was the fifth attempt: extracted, the whole signoff run at 5609256 reads 248.6 mV at fast_hot, 234.1 mV at tt and 204.6 mV at slow_cold, with 42.2 ns from the load crossing the trip to MODE and 53.3 ns to M_MAIN carrying 1 mA (note on the undershoot), 1.4 mV inside the limit.
      - step_up at every corner: undershoot_mv, load_trip_to_main_ns and trip_to_main_ns
    * - B4
      - The step driver's gate started at 0 V, so the load stayed at zero for 30 ns and then jumped 0.75 mA in 9 ns.
@@ -202,12 +202,12 @@ The landed schematic was read again, with the waveforms of the whole sign-off ru
    * - B6
      - handover read 44.7 mV at ss, 105 C, 1.5 V, its low point in FVF mode at the ramp's start.
      - high
-     - Fixed. The load driver's output gate hangs on a buffer, so the load follows the slow ramp from its start, and 2.9 pF on the two-stage sink mirror's gate stops the kick at the rising trip (notes on the load driver and on the handover at fast_hot). Extracted, the whole signoff run at 6d93ff6 reads at most 34.2 mV and two switches at every corner, and at the crossings see doc/crossings.md. The handover at tt had stopped on a timestep too small at the falling trip in the CI run of c7c1f0a; the solver's shunt and gmin mend it (note on the solver at the trips). Over 10 mismatch samples at tt (``make mismatch-handover`` at 6d93ff6) three samples read 40.3 to 43.2 mV and one stops, because each sample's DC offset adds to the dip; function_mismatch is open in signoff/pending (doc/handover_mismatch.md).
+     - Fixed. The load driver's output gate hangs on a buffer, so the load follows the slow ramp from its start, and 2.9 pF on the two-stage sink mirror's gate stops the kick at the rising trip (notes on the load driver and on the handover at fast_hot). Extracted, the whole signoff run at 5609256 reads at most 32.1 mV (fast_hot) and two switches at every corner, and at the crossings see doc/crossings.md. The handover at tt had stopped on a timestep too small at the falling trip in the CI run of c7c1f0a; the solver's shunt and gmin mend it (note on the solver at the trips). Over 10 mismatch samples at tt, ``make mismatch-handover`` at 6d93ff6 read 40.3 to 43.2 mV in three samples, because each sample's DC offset adds to the dip; at 5609256, with the units switched at their sources, nine samples read at most 31.7 mV and one stops on a timestep, so function_mismatch stays open in signoff/pending (doc/handover_mismatch.md).
      - handover at every corner and at the crossings
    * - B7
      - The nine-unit sink of the two-stage units did not follow I_FA - I_F, so load_regulation read 0.538 mV/mA at fast_hot.
      - medium
-     - Fixed. The sink is a mirror of a copy of Mc2, so it tracks the fold difference. load_reg_mv_per_ma reads 0.044 mV/mA at tt, 0.033 at slow_cold and 0.021 at fast_hot. Extracted, the whole signoff run at 6d93ff6 reads at most 0.084 mV/mA (slow_cold), and the crossings at most 0.169 mV/mA (ss_hot_low).
+     - Fixed. The sink is a mirror of a copy of Mc2, so it tracks the fold difference. load_reg_mv_per_ma reads 0.044 mV/mA at tt, 0.033 at slow_cold and 0.021 at fast_hot. Extracted, the whole signoff run at 5609256 reads at most 0.049 mV/mA (slow_cold), and the crossings at most 0.169 mV/mA (ss_hot_low).
      - dc at every corner (row load_regulation)
    * - B8
      - ldo_pass holds 0 V sources and ldo_fvf holds the replica loop's probe, which LVS refuses.

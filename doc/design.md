@@ -32,4 +32,4 @@ This note records how the first transistor-level circuit differs from the plan t
 
 ## Operating point
 
-- Newton's method fails in two-stage mode once the comparator drives both the fold switches and stage 2, so ngspice falls back to a transient operating point. signoff/ldo.toml sets that fallback to 300 us, so that the 20 kHz replica loop settles. The default 10 us left VOUT near 0.83 V.
+- Newton's method fails in two-stage mode once the comparator drives both the fold switches and stage 2, so ngspice falls back to a transient operating point. signoff/ldo.toml sets that fallback to 300 us, so that the 20 kHz replica loop settles, at 200 ns steps (see the note on the solver at the trips). The default 10 us left VOUT near 0.83 V.

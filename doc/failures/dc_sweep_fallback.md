@@ -21,3 +21,12 @@ Fix, in two parts:
 The new mode comparator (see the note on its mismatch) then made the trip sweeps of stab and step_up stop at tt and the handover stop at fast_hot, with the shunt in place. Scratch copies of the three failing decks completed with gmin at 1e-14 S beside the shunt, while without the shunt stab stopped at tt, and with a 100 Gohm shunt stab stopped too. signoff/ldo.toml and signoff/crossings.toml now run with `rshunt=1e12 gmin=1e-14`, and the whole `signoff run signoff/ldo.toml` at 5464f18 gave a value for every row at every corner and sample.
 
 The transient through the trips stays sensitive to small changes, so the stab and step_up benches, which find the trip currents with dc sweeps at the nominal corners, are watched in every sign-off run.
+
+Switching the two-stage units at their sources (note on the handover with mismatch) moved the stops again. The whole `signoff run signoff/ldo.toml` at 20e11d3 lost every stab row at tt: the up sweep stopped at the rising trip (20 pF), and the operating point at 1.1 I_up, free after the point forced to FVF mode, stopped in the transient fallback with every node at NaN (20 and 100 pF). Scratch copies of the tt deck showed:
+
+- The trip sweep completes with 500 Newton iterations a sweep point (itl2) or with 50 nA steps, and still stops with 70 or 200 nA steps.
+- With itl2 at 500, `signoff sim` of stab still stopped at 1.1 I_up at tt. Running the points in an order that reaches each free point beside the band from its own mode moved the stop to the first operating point of that point; holding each point's mode with a force input in its first operating point moved it to the point forced to FVF mode at 1.1 I_up. The fallback starts afresh in each operating point, so the order alone does not decide.
+- More Newton iterations at an operating point (itl1 at 1000, itl4 at 100) did not help, and neither did a 10 us or 1 us ramp of the sources in the fallback, nor 50 ns steps. With 200 ns steps the scratch deck with the holds, cut after the point at 1.1 I_up in two-stage mode, ran all its points.
+
+Fix: stab holds each point's mode in its first operating point and releases it in the next two, signoff/ldo.toml runs with `itl2=500`, and the fallback takes 200 ns steps (`optran 1 1 1 200n 300u 0`). `signoff sim signoff/ldo.toml stab` at 5609256 then gave every point at every corner. The transient through the trips stays sensitive to small changes in the circuit.
+

@@ -17,4 +17,8 @@ The two levers that would shorten the delay both hit other rows. A larger zero-l
 
 The whole `signoff run signoff/ldo.toml` at 6d93ff6, with the comparator's reference units on their own diode, reads 267.2 mV at fast_hot, 250.3 mV at tt and 219.5 mV at slow_cold, with 42.2 ns from the load crossing the trip to MODE and 54.3 ns to M_MAIN carrying 1 mA at fast_hot. `signoff sim signoff/ldo.toml step_up --corner tt` reads 250.3 mV at both 9dd3d52 and 6d93ff6, so the new reference did not move the tt figure; the row now misses at tt by 0.3 mV as well.
 
-The row stays in signoff/pending with its best figure. Closing it needs a decision path that does not wait for M_SUB to carry the trip current, for example a detector of VOUT's slope, which is a change of the architecture.
+5. The two-stage units switched at their sources instead of their drains (note on the handover with mismatch). Behind a drain switch the units' drains floated up to VSNS in FVF mode, and at the mode change that charge lifted the fold and x, so M_SUB carried less just as the step needed more. Scratch copies of the step_up deck read 237.9 mV at tt and 255.2 mV at fast_hot with the switch added to the extracted ldo_fvf.
+
+## Result
+
+With the fifth change drawn, the whole `signoff run signoff/ldo.toml` at 5609256 reads 248.6 mV at fast_hot, 234.1 mV at tt and 204.6 mV at slow_cold, with 42.2 ns from the load crossing the trip to MODE and 53.3 ns to M_MAIN carrying 1 mA at fast_hot. The row is met, with 1.4 mV to spare at fast_hot, and left signoff/pending. That margin leaves little room for the wiring of the blocks not drawn yet; a decision path that does not wait for M_SUB to carry the trip current, for example a detector of VOUT's slope, would be a change of the architecture.
