@@ -20,7 +20,9 @@ iload 0 drive pwl(0 0 20u 0 120u 2m 220u 0)
 .control
 set filetype=ascii
 save v(vout) v(mode) i(vload) i(vlref)
-tran 10n 230u 0 20n
+* Steps of at most 10 ns: with 20 ns, mismatch sample 9 at tt and the crossing ff_wcs stopped on a
+* timestep too small at VREF 1 us into the ramp, before the mode change.
+tran 10n 230u 0 10n
 write handover.raw v(vout) v(mode) i(vload) i(vlref)
 .endc
 .end

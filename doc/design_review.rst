@@ -202,7 +202,7 @@ The landed schematic was read again, with the waveforms of the whole sign-off ru
    * - B6
      - handover read 44.7 mV at ss, 105 C, 1.5 V, its low point in FVF mode at the ramp's start.
      - high
-     - Fixed. The load driver's output gate hangs on a buffer, so the load follows the slow ramp from its start, and 2.9 pF on the two-stage sink mirror's gate stops the kick at the rising trip (notes on the load driver and on the handover at fast_hot). Extracted, the whole signoff run at 5609256 reads at most 32.1 mV (fast_hot) and two switches at every corner, and at the crossings see doc/crossings.md. The handover at tt had stopped on a timestep too small at the falling trip in the CI run of c7c1f0a; the solver's shunt and gmin mend it (note on the solver at the trips). Over 10 mismatch samples at tt, ``make mismatch-handover`` at 6d93ff6 read 40.3 to 43.2 mV in three samples, because each sample's DC offset adds to the dip; at 5609256, with the units switched at their sources, nine samples read at most 31.7 mV and one stops on a timestep, so function_mismatch stays open in signoff/pending (doc/handover_mismatch.md).
+     - Fixed. The load driver's output gate hangs on a buffer, so the load follows the slow ramp from its start, and 2.9 pF on the two-stage sink mirror's gate stops the kick at the rising trip (notes on the load driver and on the handover at fast_hot). Extracted, the whole signoff run at 5609256 reads at most 32.1 mV (fast_hot) and two switches at every corner, and at the crossings see doc/crossings.md. The handover at tt had stopped on a timestep too small at the falling trip in the CI run of c7c1f0a; the solver's shunt and gmin mend it (note on the solver at the trips). Over 10 mismatch samples at tt, ``make mismatch-handover`` at 6d93ff6 read 40.3 to 43.2 mV in three samples, because each sample's DC offset adds to the dip; with the units switched at their sources (5609256) and the bench at 10 ns steps, all ten read at most 31.7 mV, so function_mismatch is met (doc/handover_mismatch.md).
      - handover at every corner and at the crossings
    * - B7
      - The nine-unit sink of the two-stage units did not follow I_FA - I_F, so load_regulation read 0.538 mV/mA at fast_hot.

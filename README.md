@@ -73,9 +73,9 @@ Figures are from the whole `signoff run signoff/ldo.toml` at commit 5609256, wit
 | dc.vout_max_v, 3 sigma of 30 samples | at most 1.24 V | 1.2178 | fast_hot | extracted core | signoff run |
 | psr.psr_100k_db | at least 20 dB (25 stretch) | 20.61 | slow_cold, 1.5 V | extracted core | signoff run |
 | iq.iq_ua | at most 80 uA | 78.7 | tt, 1.8 V | extracted core | signoff run |
-| handover.vout_dev_mv (function_tt, function) | at most 40 mV | 32.1 (26.8 at tt) | fast_hot | extracted core | signoff run |
+| handover.vout_dev_mv (function_tt, function) | at most 40 mV | 32.1 (26.8 at tt) | fast_hot | extracted core | signoff run, bench at 20 ns steps |
 | handover.switches | exactly 2 | 2 | every corner | extracted core | signoff run |
-| handover.vout_dev_mv over 10 mismatch samples (own row function_mismatch) | at most 40 mV | 43.2, open (3 of 10 above 40, 1 stopped) | tt, sample 5 | extracted core | make mismatch-handover at 6d93ff6 |
+| handover.vout_dev_mv over 10 mismatch samples (own row function_mismatch) | at most 40 mV | 31.7 | tt, sample 3 | extracted core | make mismatch-handover, circuit of 5609256, bench at 10 ns steps |
 | startup.settle_us | at most 50 us | 44.9 | slow_cold | extracted core | signoff run |
 | startup.peak_mv | at most 200 mV | 0.0075 | slow_cold | extracted core | signoff run |
 | blk_modecmp.hyst_ratio (own rows) | at least 1.4 | 1.503 nominal; 1.432 in 30 samples a corner | slow_cold | schematic | signoff run |

@@ -146,13 +146,13 @@ The step benches and stab were not run at the crossings.
 
 ## With the two-stage units switched at their sources
 
-`signoff sim benches/regulator_crossings.toml handover dc --corner ff_hot_low,ss_hot_low,ss_bcs,ff_wcs --samples 0` at 5609256, every block on the schematic:
+`signoff sim benches/regulator_crossings.toml handover dc --corner ff_hot_low,ss_hot_low,ss_bcs,ff_wcs --samples 0` at 5609256, every block on the schematic; the handover again with the bench at 10 ns steps:
 
 | Corner | handover.vout_dev_mv | switches | dc.vout_min_v | dc.vout_max_v | dc.load_reg_mv_per_ma | dc.x_headroom_v |
 |---|---|---|---|---|---|---|
-| ff_hot_low | 34.4 | 2 | 1.1984 | 1.2022 | 0.034 | 0.408 |
-| ss_hot_low | 38.5 | 2 | 1.1945 | 1.1990 | 0.121 | 0.232 |
-| ss_bcs | 25.0 | 2 | 1.1933 | 1.1956 | 0.049 | 0.215 |
-| ff_wcs | stopped at 21.05 us | | 1.2009 | 1.2046 | 0.011 | 0.945 |
+| ff_hot_low | 34.3 | 2 | 1.1984 | 1.2022 | 0.034 | 0.408 |
+| ss_hot_low | 38.4 | 2 | 1.1945 | 1.1990 | 0.121 | 0.232 |
+| ss_bcs | 24.9 | 2 | 1.1933 | 1.1956 | 0.049 | 0.215 |
+| ff_wcs | 31.7 | 2 | 1.2009 | 1.2046 | 0.011 | 0.945 |
 
-The handover at ff_wcs stopped with 'timestep too small' at node vref 1 us into the ramp, before its mode change, as sample 9 of the handover with mismatch did at tt (doc/handover_mismatch.md); it gives no figure there and is not looked into yet. The block rows of signoff/crossings.toml do not use ldo_fvf, and the step benches and stab were not run at the crossings.
+With 20 ns steps the handover at ff_wcs stopped with 'timestep too small' at node vref 1 us into the ramp, before its mode change, as sample 9 of the handover with mismatch did at tt (doc/handover_mismatch.md); at the other three crossings it read within 0.1 mV of the figures above. The block rows of signoff/crossings.toml do not use ldo_fvf, and the step benches and stab were not run at the crossings.

@@ -18,4 +18,4 @@ The units' drains now stay on the fold, and four LV PMOS of 2 um by 0.13 um on e
 
 ## Status
 
-Sample 9 of that run stopped with 'timestep too small' at node vref at 21.0 us, before its mode change, so function_mismatch has no value and stays in signoff/pending with that reason. The stop is not looked into yet.
+Sample 9 of that run stopped with 'timestep too small' at node vref at 21.0 us, before its mode change. The handover bench now limits its steps to 10 ns (20 ns before): a scratch copy of sample 9's deck completed at 10 ns and at 5 ns steps, and stopped again with more iterations a time point (itl4 at 100). `make mismatch-handover` with 10 ns steps reads at most 31.7 mV over all ten samples (sample 3), so function_mismatch is met and left signoff/pending.
