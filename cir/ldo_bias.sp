@@ -1,6 +1,6 @@
 * 2 uA in at IBIAS, 6 uA from VIN, 25 uA bleed on VOUT
 * nbias and pbias are the gates of 1 uA units (HV NMOS w=2u l=2u, HV PMOS w=4u l=2u)
-.subckt ldo_bias VIN GND IBIAS VOUT nbias pbias vcasn
+.subckt ldo_bias VIN GND IBIAS VOUT nbias pbias vcasn bgood
 
 * INPUT DIODE
 xmin IBIAS IBIAS GND GND sg13_hv_nmos w=4u l=2u ng=2 as=1.02p ad=0.68p ps=6.04u pd=4.68u $ two units take the 2 uA input
@@ -20,6 +20,14 @@ xmcb scas vcasn GND GND sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u p
 
 * BLEED
 xmbl VOUT nbias GND GND sg13_hv_nmos w=50u l=2u ng=25 as=8.8p ad=8.5p ps=58u pd=54u $ 25 units, so M_SUB carries 35 uA at zero load and the loop stays fast there
+
+* BIAS GOOD
+* bgood holds both pass gates at VIN and the comparator in FVF mode while it is low. It starts low
+* and stays low until half a pbias unit outpulls the long pull-down (0.09 to 0.26 uA over the corners),
+* so that neither a fast VIN ramp nor a missing IBIAS lets the regulator charge VOUT toward VIN.
+xmgu bgood pbias VIN VIN sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half unit, 0.5 uA once the bias is present
+xmgd bgood VIN GND GND sg13_hv_nmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ always on and weak; pbias follows VIN during a ramp, so the half unit stays off until IBIAS has charged it
+xcbg bgood GND cap_cmim w=11.5u l=11.5u $ 0.2 pF against about 15 fF of PMOS gates over VIN's wells, so a VIN ramp lifts bgood by less than 10%
 
 * WIRE LOADS
 cw1 nbias GND 10f

@@ -1,7 +1,7 @@
 * folded FVF control stage with replica bias, VIN 1.5 to 2.0 V
 * I_C about 8 uA (14 uA in two-stage mode), fold 30 uA, x load 20 uA, replica 7.5 uA, replica amplifier 1.5 uA, two-stage sink copy 2 uA
 * replica loop crossing near 20 kHz, gm_c / C_M near 1.1 MHz in FVF mode and 1.75 times that in two-stage mode
-.subckt ldo_fvf VIN GND VOUT VSNS VREF x en enb nbias pbias vcasn vamp vctrl
+.subckt ldo_fvf VIN GND VOUT VSNS VREF x en enb nbias pbias vcasn vamp vctrl bgood
 
 * CONTROL PAIR
 xmc1a fold vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four units carry I_C = 10 uA at gm/I near 6, so x slews at I_C / C_M against a smaller C_M
@@ -25,6 +25,7 @@ xmxr2 sxr pbias VIN VIN sg13_hv_pmos w=39.75u l=2u ng=10 as=13.515p ad=13.515p p
 * REPLICA PASS
 xmsr vrep xr VIN VIN sg13_hv_pmos w=20u l=0.4u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u $ closes a quarter-scale FVF, so Mc2 carries exactly the fold difference as Mc1 does
 xcr xr vrep cap_cmim w=20u l=20u $ 0.6 pF, so the replica FVF follows vctrl up to a few MHz
+xmhr xr bgood VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the replica pass off until the bias is present, because without its loads vrep rose to 1.6 V and lifted Mc3's drain onto the LV sink's gate
 
 * MILLER CAPACITOR
 xcm x cmz cap_cmim w=69u l=69u $ about 7.1 pF, zeta near 0.6 at 100 pF and the 35 uA of zero load
@@ -41,10 +42,16 @@ xmrz cmy enb VOUT VIN sg13_hv_pmos w=40u l=0.4u ng=4 as=13.6p ad=13.6p ps=82.72u
 xmc1e1 fold vctrl s2 VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three more units raise gm_c by 1.75 at the same density, so vctrl stays put
 xmc1e2 fold vctrl s2 VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drains stay on the fold in both modes: a drain switch let them float up to VSNS in FVF mode
 xmc1e3 fold vctrl s2 VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ and dumped that charge into the fold at the mode change, lifting x
-xmsw2c1 s2 enb VSNS VSNS sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ source switch in four units, about 2 mV at the units' 7.5 uA, so the units carry about 1% less
-xmsw2c2 s2 enb VSNS VSNS sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ off in FVF mode with enb at VIN, where s2 rests near 0.68 V, so every |VGS| stays under 1.65 V
-xmsw2c3 s2 enb VSNS VSNS sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmsw2c4 s2 enb VSNS VSNS sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsw2c1 s2 s2off VSNS VSNS sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ source switch in four units, about 2 mV at the units' 7.5 uA, so the units carry about 1% less
+xmsw2c2 s2 s2off VSNS VSNS sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ gate swings between 0 and VOUT, never to VIN
+xmsw2c3 s2 s2off VSNS VSNS sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsw2c4 s2 s2off VSNS VSNS sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* SWITCH DRIVER
+* An inverter of en on VOUT drives the LV source switches, because enb at VIN put up to 1.8 V
+* across them while VOUT was still low at power-up.
+xmsdp s2off en VOUT VIN sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ in the VIN well beside xmrz
+xmsdn s2off en GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * TWO-STAGE SINK
 * The units need an extra sink of exactly I_FA - I_F, which no nbias copy gives over the corners.
@@ -67,6 +74,7 @@ xmal1 o1d o1d VIN VIN sg13_hv_pmos w=40u l=8u ng=4 as=13.6p ad=13.6p ps=82.72u p
 xmal2 o1 o1d VIN VIN sg13_hv_pmos w=40u l=8u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
 xco1 o1 GND cap_cmim w=66u l=66u $ 6.4 pF to ground puts the crossing near 20 kHz, so the replica loop does not pass its own supply ripple to vctrl at 100 kHz
 xmsu VIN VREF o1 GND sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ start-up: lifts o1 to VREF less a threshold at power-up, faster than the pair's 0.5 uA can, and is off once o1 settles
+xmpo o1 bgood VREF VIN sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ presets o1 to VREF while the bias is missing, within 0.15 V of where it settles, because from xmsu's level the pair's 0.5 uA took 25 us to slew 6.4 pF there at slow_cold
 
 * LEVEL SHIFT
 xmsf VIN o1 vamp GND sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u $ wide follower drops o1 by a small Vgs, so o1 stays below VIN - 0.15 V at 1.5 V

@@ -2,7 +2,7 @@
 * Trips at isns rising and falling: 2.70 and 1.77 uA at tt, 2.80 and 1.86 uA at slow_cold, 2.67 and 1.75 uA at fast_hot (ratio 1.50 to 1.53)
 * en switches 9.3 to 9.7 ns after a 1 to 20 uA ramp in 100 ns crosses the rising trip, and 9.8 ns at ss_hot_low (signoff sim of the crossings)
 * With 30 mismatch samples at each sign-off corner and crossing the rising trip stays within 1.98 to 3.75 uA, the falling trip within 1.27 to 2.62 uA and the ratio within 1.43 to 1.59 (signoff sim of blk_modecmp with 30 samples)
-.subckt ldo_modecmp VIN GND VOUT isns nbias FORCE_2ST FORCE_FVF en enb MODE
+.subckt ldo_modecmp VIN GND VOUT isns nbias bgood FORCE_2ST FORCE_FVF en enb MODE
 
 * SENSE INPUT
 xmi1 isns isns GND GND sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ five units of 0.6 um2 hold the isns pole near 1.3 ns with the 30 fF of the sense lines
@@ -65,6 +65,9 @@ xmhs det n1 hyst VIN sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u 
 * FORCE INPUTS
 xmff isns FORCE_FVF GND GND sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ holds isns low at 200 uA from a 1.2 V gate, so the mirror is off
 xmf2 det FORCE_2ST GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sinks well over the 13 uA reference of FVF mode from a 1.2 V gate at slow_cold
+
+* POWER-UP HOLD
+xmhd det bgood VIN VIN sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ det at VIN, so FVF mode, until the bias is present; without bias the reference units can't lift det
 
 * FIRST INVERTER
 xmp1 n1 det VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide, so n1 starts to rise soon after det leaves VIN less one threshold

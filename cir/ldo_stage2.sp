@@ -1,7 +1,7 @@
 * common-source second stage, on in two-stage mode only
 * M_MAIN carries N (m I_M2 - I_off) with N = 10, m = 5, K = 8.3, I_off = 300 uA
 * N m / K = 6. M_MAIN reaches 0.1 mA at an M_SUB current of 0.38 to 0.46 mA over the corners, above the rising trip
-.subckt ldo_stage2 VIN GND x mg enb nbias pbias
+.subckt ldo_stage2 VIN GND x mg enb nbias pbias bgood
 
 * COPY OF M_SUB
 xm2 d2x x VIN VIN sg13_hv_pmos w=72u l=0.4u ng=24 as=14.6p ad=13.7p ps=86u pd=81.1u $ K = 8.3 against M_SUB in its 3 um fingers, so M_SUB carries 3.2 mA of 20 mA and x keeps 0.2 V above the fold at slow_cold
@@ -18,6 +18,11 @@ xmoffsw mg enb soff VIN sg13_hv_pmos w=20u l=0.4u ng=2 as=5.1p ad=3.4p ps=26.7u 
 
 * IDLE KEEPER
 xmkeep mg nbias GND GND sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u $ 1/20 of a unit, about 50 nA into Mpd, so M_MAIN idles near 0.5 uA
+
+* POWER-UP HOLD
+* Both pass gates stay at VIN until bgood rises, so VOUT can't follow a fast VIN ramp.
+xmhx x bgood VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ charges x's 9 pF with a 1 us ramp; small drain on x
+xmhm mg bgood VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ M_MAIN's gate is larger
 
 * WIRE LOADS
 cwd2x d2x GND 5f

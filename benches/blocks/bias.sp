@@ -7,7 +7,7 @@ vin VIN 0 {vdd}
 ibias VIN IBIAS 2u
 rbias VIN IBIAS 50meg
 vout VOUT 0 1.2
-xbias VIN 0 IBIAS VOUT nbias pbias vcasn ldo_bias
+xbias VIN 0 IBIAS VOUT nbias pbias vcasn bgood ldo_bias
 
 * UNIT LOADS
 xsink dsink nbias 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
