@@ -9,10 +9,12 @@ import pya
 #   x load         xmxl against xmxr/xmxr2, HV PMOS 4u/2u, arranged like the fold sink.
 #   replica pair   xma1/xma2 as two 1u/8u fingers each, ABBA.
 #   replica loads  xmal1/xmal2, HV PMOS 10u/8u, ABBA over BAAB.
+# The switch driver (xmsdn, xmsdp) and the power-up devices held by bgood (xmhr, xmpo) are unmatched
+# and take one row of their own at the top of each column, so no row below them grows.
 # Every row routes its sources and drains down to Metal2 tracks and its gates up to Metal2 tracks.
 # The NMOS rows and the resistors stand left of a channel of one Metal3 column per net, the PMOS
 # rows right of it, and every track runs to the channel. Metal4 carries the resistor terminals and
-# the capacitor plates to the channel. The MIM capacitors cover the whole block.
+# the capacitor plates to the channel. The MIM capacitors cover the whole block below the top rows.
 
 LAYOUT = pya.Layout()
 LAYOUT.dbu = 0.001
@@ -30,8 +32,8 @@ MOS = {
 }
 TRACK_PITCH = 0.7
 COLUMN_PITCH = 0.8
-PORTS = "VIN GND VOUT VSNS VREF x en enb nbias pbias vcasn vamp vctrl".split()
-INNER = "fold foldr sfr xr sxr vrep cmz cmy s2 c3 n3 n3s sink2 o1d o1 sa sb tail".split()
+PORTS = "VIN GND VOUT VSNS VREF x en enb nbias pbias vcasn vamp vctrl bgood".split()
+INNER = "fold foldr sfr xr sxr vrep cmz cmy s2 c3 n3 n3s sink2 o1d o1 sa sb tail s2off".split()
 
 tracks = []      # (net, y, x_min, x_max) on Metal2
 tie_ends = []    # (net, y, x_min, x_max) on Metal1
@@ -204,6 +206,9 @@ resistor("rhigh", 35.685, 7, 14.0, y_res, [("sb", y_res - 4.0), ("tail", y_res -
 resistor("rppd", 7.7, 0, 26.0, y_res, [("cmz", y_res - 1.6), ("cmy", y_res + 9.5)])
 resistor("rppd", 15.4, 0, 29.0, y_res, [("cmy", y_res - 2.4), ("VOUT", y_res + 17.5)])
 
+# HV NMOS: switch driver pull-down
+nmos.add([mos("hvn", 1, 0.45, "s2off", "en", "GND")], tie=ptap, tgo=True)
+
 # PMOS COLUMN, RIGHT OF THE CHANNEL
 x_channel = nmos.x_end + 3.0
 column_x = {net: x_channel + k * COLUMN_PITCH for k, net in enumerate(PORTS + INNER)}
@@ -219,7 +224,7 @@ dummy_replica = mos("lvp", 2, 4, "vrep", "vrep", "vrep")
 pmos.add([dummy_sense, a, e, e, a, dummy_sense], tie=("VSNS", "ntap1"), well="VSNS")
 pmos.add([dummy_replica, mos("lvp", 2, 4, "c3", "vctrl", "vrep"), mos("lvp", 2, 4, "foldr", "vctrl", "vrep"),
           dummy_replica, dummy_replica], x0=pmos.x0 + unit_pitch / 2, tie=("vrep", "ntap1"), well="vrep")
-switch = mos("lvp", 2, 0.13, "s2", "enb", "VSNS")
+switch = mos("lvp", 2, 0.13, "s2", "s2off", "VSNS")
 pmos.add([dummy_sense, a, e, dummy_sense, a, dummy_sense, switch, switch, switch, switch],
          tie=("VSNS", "ntap1"), well="VSNS")
 
@@ -247,6 +252,10 @@ AMP = {"P": mos("hvp", 10, 8, "o1d", "o1d", "VIN"), "Q": mos("hvp", 10, 8, "o1",
        "D": mos("hvp", 10, 8, "VIN", "VIN", "VIN")}
 for pattern in ("DPQQPD", "DQPPQD"):
     pmos.add([AMP[key] for key in pattern], tie=ntap, tgo=True)
+
+# HV PMOS: switch driver pull-up, replica pass hold, o1 preset
+pmos.add([mos("hvp", 2, 0.4, "s2off", "en", "VOUT"), mos("hvp", 1, 0.4, "xr", "bgood", "VIN"),
+          mos("hvp", 4, 0.4, "o1", "bgood", "VREF")], tie=ntap, tgo=True)
 wells.append(("VIN", pmos.x0 - 1.2, vin_well_bottom, pmos.x_end + 1.2, pmos.y))
 
 for net, x1, y1, x2, y2 in wells:
@@ -255,7 +264,8 @@ for net, x1, y1, x2, y2 in wells:
 # MIM CAPACITORS
 # Bottom plates drop through Metal4 to the channel. Each top plate leaves on TopMetal1 over the
 # block's edge or over the gap above its capacitor, where a stack lands it on Metal4. Lines that
-# cross the PMOS column keep to the heights of its devices, where it has no Metal4 of its own.
+# cross the PMOS column or its hops to the channel keep to the heights of its devices, where it has
+# no Metal4 of its own.
 
 
 def capacitor(side, x, y_cap, top_net, bottom_net, landing, y_land, y_bottom, height=None):
@@ -279,10 +289,10 @@ y_low = 4.2
 y_high = y_low + 73 + CAP_GAP
 capacitor(73, 2.0, y_low, "vctrl", "GND", 40.0, 1.6, band_center(1))
 capacitor(69, 2.0 + 73 + CAP_GAP, y_low, "x", "cmz", 40.0, 0.1, band_center(3))
-capacitor(66, 2.0, y_high, "o1", "GND", 30.0, y_high + 66 + 2.6, 91.8)
+capacitor(66, 2.0, y_high, "o1", "GND", 30.0, band_center(10) - 0.7, 91.8)
 capacitor(36, 2.0 + 66 + CAP_GAP, y_high, "cmz", "cmy", 10.0, 121.0, 90.0)
 capacitor(20, 2.0 + 66 + 36 + 2 * CAP_GAP, y_high, "xr", "vrep", 6.0, 117.0, 92.0)
-capacitor(80, 2.0 + 66 + CAP_GAP, y_high + 42, "c3", "GND", 20.0, 153.0, 136.0, height=24)
+capacitor(80, 2.0 + 66 + CAP_GAP, y_high + 42, "c3", "GND", 20.0, band_center(10) + 0.7, 136.0, height=24)
 
 # CHANNEL
 # The PMOS column reaches the channel on Metal4, so that its lines cross the NMOS column's Metal2

@@ -94,7 +94,7 @@ ldo_pass and ldo_fvf are drawn, each by one short KLayout script (layout/ldo_pas
 | Block | Size | Matched groups |
 |---|---|---|
 | ldo_pass | 70.5 x 72.6 um | M_MAIN with Ms_main at its centre and Mpd spread through it (common centroid), M_SUB with Ms_sub at its centre, dummies at every row's ends |
-| ldo_fvf | 24,348 um2 | Mc1 around Mc2 and Mc3, the fold sink against its replica stack, the x load against its replica stack, the replica amplifier's pair and its loads, dummies at every row's ends; the six MIM capacitors over the devices |
+| ldo_fvf | 25,690 um2 | Mc1 around Mc2 and Mc3, the fold sink against its replica stack, the x load against its replica stack, the replica amplifier's pair and its loads, dummies at every row's ends; the six MIM capacitors over the devices |
 
 ![ldo_pass](doc/layout_ldo_pass.png) ![ldo_fvf](doc/layout_ldo_fvf.png)
 
