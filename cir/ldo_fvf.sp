@@ -1,5 +1,5 @@
 * folded FVF control stage with replica bias, VIN 1.5 to 2.0 V
-* I_C about 8 uA (14 uA in two-stage mode), fold 30 uA, x load 20 uA, replica 7.5 uA, replica amplifier 1.5 uA, two-stage sink copy 2 uA
+* I_C about 8 uA (14 uA in two-stage mode), fold 24 uA, x load 14 uA, replica 6 uA, replica amplifier 1.5 uA, two-stage sink copy 2 uA
 * replica loop crossing near 20 kHz, gm_c / C_M near 1.1 MHz in FVF mode and 1.75 times that in two-stage mode
 .subckt ldo_fvf VIN GND VOUT VSNS VREF x en enb nbias pbias vcasn vamp vctrl bgood
 
@@ -11,16 +11,16 @@ xmc1d fold vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68
 xmc2 foldr vctrl vrep vrep sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit at I_C / 4, same density
 
 * FOLD
-xmfa fold nbias GND GND sg13_hv_nmos w=60u l=2u ng=30 as=20.4p ad=20.4p ps=140.4u pd=140.4u $ 30 units, I_FA = 30 uA
-xmfr foldr nbias sfr GND sg13_hv_nmos w=29.625u l=2u ng=15 as=10.0725p ad=10.0725p ps=69.45u pd=69.45u $ 7.5 units as two in series at the fold sink's length, for four times the area
-xmfr2 sfr nbias GND GND sg13_hv_nmos w=29.625u l=2u ng=15 as=10.0725p ad=10.0725p ps=69.45u pd=69.45u $ 1.25% narrow, because a stack carries a little more than half of one device
-xmf x vcasn fold GND sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u $ cascode, wide to keep fold low at 20 uA
-xmfrc xr vcasn foldr GND sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ quarter copy
+xmfa fold nbias GND GND sg13_hv_nmos w=48u l=2u ng=24 as=16.32p ad=16.32p ps=112.32u pd=112.32u $ 24 units, I_FA = 24 uA: what the fold needs beyond I_C goes to the bleed, where it speeds the step
+xmfr foldr nbias sfr GND sg13_hv_nmos w=23.7u l=2u ng=12 as=8.058p ad=8.058p ps=55.56u pd=55.56u $ 6 units as two in series at the fold sink's length, for four times the area
+xmfr2 sfr nbias GND GND sg13_hv_nmos w=23.7u l=2u ng=12 as=8.058p ad=8.058p ps=55.56u pd=55.56u $ 1.25% narrow, because a stack carries a little more than half of one device
+xmf x vcasn fold GND sg13_hv_nmos w=14u l=0.45u ng=2 as=4.76p ad=4.76p ps=29.36u pd=29.36u $ cascode, 1 um per uA of I_F keeps fold low, so x stays 0.2 V above it at 20 mA
+xmfrc xr vcasn foldr GND sg13_hv_nmos w=3.5u l=0.45u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ quarter copy
 
 * X LOAD AND REPLICA SOURCE
-xmxl x pbias VIN VIN sg13_hv_pmos w=80u l=2u ng=20 as=27.2p ad=27.2p ps=173.6u pd=173.6u $ 20 units, I_F = 20 uA, so I_C = I_FA - I_F
-xmxr xr pbias sxr VIN sg13_hv_pmos w=39.75u l=2u ng=10 as=13.515p ad=13.515p ps=86.3u pd=86.3u $ 5 units as two in series at the x load's length, for four times the area
-xmxr2 sxr pbias VIN VIN sg13_hv_pmos w=39.75u l=2u ng=10 as=13.515p ad=13.515p ps=86.3u pd=86.3u $ 0.6% narrow for the same reason
+xmxl x pbias VIN VIN sg13_hv_pmos w=56u l=2u ng=14 as=19.04p ad=19.04p ps=121.52u pd=121.52u $ 14 units, I_F = 14 uA, so I_C = I_FA - I_F
+xmxr xr pbias sxr VIN sg13_hv_pmos w=27.825u l=2u ng=7 as=9.4605p ad=9.4605p ps=60.41u pd=60.41u $ 3.5 units as two in series at the x load's length, for four times the area
+xmxr2 sxr pbias VIN VIN sg13_hv_pmos w=27.825u l=2u ng=7 as=9.4605p ad=9.4605p ps=60.41u pd=60.41u $ 0.6% narrow for the same reason
 
 * REPLICA PASS
 xmsr vrep xr VIN VIN sg13_hv_pmos w=20u l=0.4u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u $ closes a quarter-scale FVF, so Mc2 carries exactly the fold difference as Mc1 does
