@@ -385,11 +385,13 @@ def steps(folder, name, main_trip):
         sweep = read_raw(Path(folder) / f"{name}_trip.raw")
         trip = trip_current(vector(sweep, "i(vload)"), vector(sweep, "v(mode)"), vector(sweep, "v(vout)"), True)
         figure("trip_ma", trip * 1e3)
-        mode = [time for time in transitions(t, vector(plot, "v(mode)"), vout) if time >= edge]
-        main = [time for time in crossings(t, np.abs(vector(plot, "i(vmain)")), 1e-3, 1) if time >= edge]
-        tripped = [time for time in crossings(t, load, trip, 1) if time >= edge]
+        # Searched from the named edge, because a rising trip below 1% of the step lies before the
+        # delivered edge's start.
+        mode = [time for time in transitions(t, vector(plot, "v(mode)"), vout) if time >= named]
+        main = [time for time in crossings(t, np.abs(vector(plot, "i(vmain)")), 1e-3, 1) if time >= named]
+        tripped = [time for time in crossings(t, load, trip, 1) if time >= named]
         if not mode or not main or not tripped:
-            raise MeasureError("after the edge the load never reached the trip, MODE never rose, or M_MAIN never reached 1 mA")
+            raise MeasureError("after the named edge the load never reached the trip, MODE never rose, or M_MAIN never reached 1 mA")
         figure("load_trip_to_mode_ns", (mode[0] - tripped[0]) * 1e9)
         figure("trip_to_main_ns", (main[0] - mode[0]) * 1e9)
         figure("load_trip_to_main_ns", (main[0] - tripped[0]) * 1e9)
