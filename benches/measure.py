@@ -369,9 +369,10 @@ def load_figures(t, load, before, after):
     return start
 
 
-def steps(folder, name, main_trip):
+def steps(folder, name, main_trip=False, ground=False):
     plot = read_raw(Path(folder) / f"{name}.raw")
     t, vout, load = vector(plot, "time"), vector(plot, "v(vout)"), vector(plot, "i(vload)")
+    supply = vector(plot, "i(vin)") if ground else None
     named = first_change(t, vector(plot, "i(vlref)"))
     before = (named - 1e-6, named)
     edge = load_figures(t, load, before, (t[-1] - 1e-6, t[-1]))
@@ -395,6 +396,11 @@ def steps(folder, name, main_trip):
         figure("load_trip_to_mode_ns", (mode[0] - tripped[0]) * 1e9)
         figure("trip_to_main_ns", (main[0] - mode[0]) * 1e9)
         figure("load_trip_to_main_ns", (main[0] - tripped[0]) * 1e9)
+    if ground:
+        # The input current includes the bench's 2 uA IBIAS source, which draws from VIN.
+        end = (t[-1] - 1e-6, t[-1])
+        figure("ground_ma", (-average(t, supply, *end) - average(t, load, *end)) * 1e3)
+
 
 def dc(folder):
     fvf, two = (read_raw(Path(folder) / f"dc_{name}.raw") for name in ("fvf", "2st"))
@@ -468,9 +474,9 @@ def startup(folder):
 BENCHES = {
     "stab": stab,
     "stab_replica": stab_replica,
-    "step_up": lambda folder: steps(folder, "step_up", True),
-    "step_up_fast": lambda folder: steps(folder, "step_up_fast", False),
-    "step_down": lambda folder: steps(folder, "step_down", False),
+    "step_up": lambda folder: steps(folder, "step_up", main_trip=True, ground=True),
+    "step_up_fast": lambda folder: steps(folder, "step_up_fast"),
+    "step_down": lambda folder: steps(folder, "step_down"),
     "dc": dc,
     "psr": psr,
     "iq": iq,

@@ -43,8 +43,8 @@ write step_up_trip.raw i(vload) v(mode) v(vout)
 * STEP
 alterparam step_on=1
 reset
-save v(vout) v(mode) i(vload) i(vlref) i(vmain)
+save v(vout) v(mode) i(vload) i(vlref) i(vmain) i(vin)
 tran 1n 30u 0 2n
-write step_up.raw v(vout) v(mode) i(vload) i(vlref) i(vmain)
+write step_up.raw v(vout) v(mode) i(vload) i(vlref) i(vmain) i(vin)
 .endc
 .end
