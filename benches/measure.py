@@ -460,12 +460,16 @@ def handover(folder):
     load_figures(t, load, (peak, peak), (last, t[-1]))
 
 
+STARTUP_CASES = ["ramp1_0ma", "ramp1_20ma", "ramp10_0ma", "ramp10_20ma"]
+
+
 def startup(folder):
-    for index in range(2):
-        plot = read_raw(Path(folder) / f"startup_{index}.raw")
+    for name in STARTUP_CASES:
+        plot = read_raw(Path(folder) / f"startup_{name}.raw")
         t, vout, supply = vector(plot, "time"), vector(plot, "v(vout)"), vector(plot, "v(vin)")
         ready = last_change(t, supply)
         final = average(t, vout, t[-1] - 1e-6, t[-1])
+        print(f"case {name}: VIN from 0 to {supply[-1]:.3f} V in {(ready - t[0]) * 1e6:.3g} us")
         figure("load_ma", average(t, vector(plot, "i(vload)"), t[-1] - 1e-6, t[-1]) * 1e3)
         figure("settle_us", settling_time(t, vout, ready) * 1e6)
         figure("peak_mv", (float(np.max(vout)) - final) * 1e3)
