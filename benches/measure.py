@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -304,6 +305,158 @@ def loop_margin(folder, stem):
         raise MeasureError(f"{stem}: {error}") from None
 
 
+# NETLISTS
+
+LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+TERMINALS = {"d": "drain", "g": "gate", "s": "source", "b": "bulk"}
+PAIRS = [("g", "s"), ("g", "d"), ("g", "b"), ("d", "s"), ("d", "b"), ("s", "b")]
+GROUNDS = {"0", "gnd"}  # ngspice takes gnd as ground in every subcircuit
+OTHER_CARDS = {".param", ".params", ".option", ".options", ".temp", ".model", ".ic", ".nodeset", ".save", ".op", ".tran",
+               ".dc", ".ac", ".noise", ".meas", ".measure", ".print", ".plot", ".func", ".csparam", ".width"}
+
+
+class Card:
+    """One logical line of a netlist, lowercased and split into words, with its place for messages.
+    A card from a library call (.lib FILE SECTION) belongs to the kit."""
+
+    def __init__(self, text, place, kit):
+        self.words = re.sub(r"\s*=\s*", "=", text.lower()).split()
+        self.place, self.kit = place, kit
+
+
+def netlist_cards(path, section=None, kit=False, title=False, depth=0):
+    """The cards of a netlist file, with .include and .lib calls expanded where they stand.
+
+    A section, where given, is the part of a library file from .lib SECTION to .endl. The title line of
+    the top deck, comments, .control blocks and everything after .end are dropped.
+    """
+    path = Path(path)
+    if depth > 20:
+        raise MeasureError(f"{path.name}: includes nested more than 20 deep")
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text(errors="replace").splitlines()[1 if title else 0:]
+    joined = []
+    for number, line in enumerate(lines, 2 if title else 1):
+        line = re.split(r"\s[$;]", line, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise MeasureError(f"{path.name}:{number}: a continuation line with nothing to continue")
+            joined[-1][1] += " " + line[1:]
+        else:
+            joined.append([f"{path.name}:{number}", line])
+
+    cards, inside, control = [], section is None, False
+    for place, text in joined:
+        card = Card(text, place, kit)
+        word = card.words[0]
+        if section is not None and word in (".lib", ".endl") and len(card.words) == 2:
+            if word == ".lib" and card.words[1] == section:
+                inside = True
+            elif word == ".endl" and inside:
+                inside = False
+            continue
+        if not inside:
+            continue
+        if control:
+            control = word != ".endc"
+        elif word == ".control":
+            control = True
+        elif word == ".end":
+            break
+        elif word in (".include", ".inc"):
+            if len(card.words) != 2:
+                raise MeasureError(f"{place}: an .include that names no single file")
+            cards += netlist_cards(path.parent / text.split()[1].strip("\"'"), None, kit, False, depth + 1)
+        elif word == ".lib" and len(card.words) == 3:
+            name = text.split()[1].strip("\"'")
+            cards += netlist_cards(path.parent / name, card.words[2], True, False, depth + 1)
+        else:
+            cards.append(card)
+    if section is not None and inside:
+        raise MeasureError(f"{path.name}: section {section} has no .endl")
+    return cards
+
+
+def subcircuits(cards):
+    """Subcircuit definitions {name: (ports, body cards, from the kit)}, the cards of the top level
+    and the global nodes. Kit definitions are kept as headers only, since their devices are leaves."""
+    defined, top, nets, current = {}, [], set(GROUNDS), None
+    for card in cards:
+        word = card.words[0]
+        if word == ".subckt":
+            if current is not None:
+                raise MeasureError(f"{card.place}: a .subckt inside {current[0]}")
+            if len(card.words) < 2:
+                raise MeasureError(f"{card.place}: a .subckt without a name")
+            ports = []
+            for item in card.words[2:]:
+                if "=" in item or item == "params:":
+                    break
+                ports.append(item)
+            current = (card.words[1], ports, [], card.kit)
+        elif word == ".ends":
+            if current is None:
+                raise MeasureError(f"{card.place}: an .ends without a .subckt")
+            name, ports, body, kit = current
+            if name in defined and not (kit and defined[name][2]):
+                raise MeasureError(f"{card.place}: subcircuit {name} is defined twice")
+            defined.setdefault(name, (ports, body, kit))
+            current = None
+        elif card.kit:
+            continue
+        elif word == ".global":
+            nets.update(card.words[1:])
+        elif word in OTHER_CARDS:
+            continue
+        elif re.fullmatch(r"[a-z]\S*", word) and not word.startswith("."):
+            (top if current is None else current[2]).append(card)
+        else:
+            raise MeasureError(f"{card.place}: can't read the line starting {word}")
+    if current is not None:
+        raise MeasureError(f"subcircuit {current[0]} has no .ends")
+    return defined, top, nets
+
+
+def instance(card):
+    """Name, nodes and subcircuit of an X card."""
+    words = card.words
+    split = next((index for index, word in enumerate(words) if "=" in word or word == "params:"), len(words))
+    if split < 3 or any("=" not in word for word in words[split:] if word != "params:"):
+        raise MeasureError(f"{card.place}: can't read instance {words[0]}")
+    return words[0], words[1:split - 1], words[split - 1]
+
+
+def lv_devices(deck):
+    """Every sg13_lv device of a deck, flattened from its top level, as (instance path, model,
+    {terminal: net}), with each net by its ngspice name and ground as 0."""
+    defined, top, nets = subcircuits(netlist_cards(deck, title=True))
+    found = []
+
+    def expand(cards, prefix, ports, depth):
+        if depth > 50:
+            raise MeasureError(f"subcircuits nested more than 50 deep under {prefix}")
+        for card in cards:
+            if card.words[0][0] != "x":
+                continue
+            name, nodes, model = instance(card)
+            if model not in defined:
+                raise MeasureError(f"{card.place}: instance {name} of {model}, which no file defines")
+            formal, body, kit = defined[model]
+            if len(nodes) != len(formal):
+                raise MeasureError(f"{card.place}: instance {name} has {len(nodes)} nodes, and {model} has {len(formal)} ports")
+            actual = ["0" if node in GROUNDS else node if node in nets else ports.get(node, prefix + node) for node in nodes]
+            if model in LV_MODELS:
+                found.append((prefix + name, model, dict(zip(TERMINALS, actual))))
+            elif not kit:
+                expand(body, f"{prefix}{name}.", dict(zip(formal, actual)), depth + 1)
+
+    expand(top, "", {}, 0)
+    return found
+
+
 # BENCHES
 
 def figure(name, value):
@@ -475,6 +628,38 @@ def startup(folder):
         figure("peak_mv", (float(np.max(vout)) - final) * 1e3)
 
 
+STRESS_CASES = ["ramp1", "ramp10", "vref_late", "no_ibias"]
+
+
+def stress(folder):
+    devices = lv_devices(Path(folder) / "run.sp")
+    if not devices:
+        raise MeasureError("run.sp holds no sg13_lv device")
+    worst = (-1.0, None, None, None, None)
+    for case in STRESS_CASES:
+        name = f"stress_{case}.raw"
+        plot = read_raw(Path(folder) / name)
+        t = vector(plot, "time", name)
+        figure(f"vout_peak_{case}_v", float(np.max(vector(plot, "v(vout)", name))))
+        levels = {"0": np.zeros_like(t)}
+        for device, _, terminals in devices:
+            for net in terminals.values():
+                if net not in levels:
+                    if f"v({net})" not in plot:
+                        raise MeasureError(f"{name} has no vector v({net}), a terminal of {device}")
+                    levels[net] = plot[f"v({net})"]
+        for device, model, terminals in devices:
+            for first, second in PAIRS:
+                across = np.abs(levels[terminals[first]] - levels[terminals[second]])
+                peak = int(np.argmax(across))
+                if across[peak] > worst[0]:
+                    worst = (float(across[peak]), f"{device} ({model})", f"{TERMINALS[first]} to {TERMINALS[second]}",
+                             case, float(t[peak]))
+    value, device, pair, case, time = worst
+    print(f"worst LV stress: {device}, {pair}, {value:.4f} V in case {case} at {time * 1e6:.4g} us")
+    figure("lv_stress_max_v", value)
+
+
 BENCHES = {
     "stab": stab,
     "stab_replica": stab_replica,
@@ -486,6 +671,7 @@ BENCHES = {
     "iq": iq,
     "handover": handover,
     "startup": startup,
+    "stress": stress,
 }
 
 

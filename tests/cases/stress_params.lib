@@ -1,0 +1,1 @@
+.param lv_nmos_scale = 1.0
