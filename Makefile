@@ -15,7 +15,8 @@ MERGED := build/merged/ldo_pass.spice
 .PHONY: all blocks layout layout-pictures test corners mismatch-handover
 
 # MAIN JOB AT TYPICAL
-all:
+# The drawn blocks are simulated as extracted, so their layout is built first.
+all: layout
 	@status=0; \
 	for bench in handover step_up; do \
 		echo "$(SIGNOFF) sim $(CONFIG) $$bench --corner tt"; \
