@@ -48,7 +48,7 @@ layout-pictures: $(GDS)
 # CI
 # A failing run does not stop the ones after it, so that the log shows all of them.
 test:
-	tests/run
+	python3 -m pytest -q -rxX -p no:cacheprovider tests
 	$(MAKE) layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

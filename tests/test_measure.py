@@ -1,159 +1,52 @@
-#!/usr/bin/env python3
-import contextlib
-import io
 import math
-import os
 import subprocess
 import sys
-import tempfile
-import traceback
-from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
-sys.dont_write_bytecode = True
-sys.path.insert(0, str(ROOT / "benches"))
-import measure  # noqa: E402
-
-CASE_LIST = []
-
-
-def case(function):
-    CASE_LIST.append(function)
-    return function
-
-
-def near(value, expected, tolerance, what="value"):
-    if not abs(value - expected) <= tolerance:
-        raise AssertionError(f"{what} {value:.6g}, expected {expected:.6g} within {tolerance:g}")
-
-
-def fails(function, *arguments):
-    try:
-        function(*arguments)
-    except measure.MeasureError:
-        return
-    raise AssertionError("no MeasureError raised")
-
-
-# RAW FILES AND RUNS
-
-def write_raw(path, plotname, vectors):
-    """An ngspice ASCII raw file of one plot; the first vector is the scale."""
-    names = list(vectors)
-    data = [np.atleast_1d(vectors[name]) for name in names]
-    is_complex = any(np.iscomplexobj(column) for column in data)
-    lines = [f"Title: {path.stem}", "Date: none", f"Plotname: {plotname}", f"Flags: {'complex' if is_complex else 'real'}",
-             f"No. Variables: {len(names)}", f"No. Points: {len(data[0])}", "Variables:"]
-    lines += [f"\t{index}\t{name}\t{'frequency' if name == 'frequency' else 'voltage'}" for index, name in enumerate(names)]
-    lines.append("Values:")
-
-    def text(value):
-        value = complex(value)
-        return f"{value.real:.15e},{value.imag:.15e}" if is_complex else f"{value.real:.15e}"
-
-    for row in range(len(data[0])):
-        lines.append(f" {row}\t{text(data[0][row])}")
-        lines += [f"\t{text(column[row])}" for column in data[1:]]
-        lines.append("")
-    path.write_text("\n".join(lines) + "\n")
-
-
-def run_measure(bench, folder):
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), bench, str(folder)],
-                          capture_output=True, text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures.setdefault(name, []).append(float(value))
-    return done.returncode, figures, done.stderr
-
-
-def run_ngspice(deck, folder, kit=False):
-    """Runs a case deck in folder, with the kit's models on the source path when kit is set."""
-    environment = dict(os.environ)
-    init = ["set num_threads=1"]
-    if kit:
-        models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-        init += [f"osdi {path}" for path in sorted((models / "osdi").glob("*.osdi"))]
-        init.append(f"setcs sourcepath = ( $sourcepath {models / 'models'} {ROOT} )")
-        environment["PDK"] = "ihp-sg13g2"
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    environment["SPICE_USERINIT_DIR"] = str(folder)
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, capture_output=True, text=True)
-    errors = [line for line in done.stdout.splitlines() + done.stderr.splitlines() if line.lower().startswith(("error", "fatal"))]
-    if done.returncode or errors:
-        raise AssertionError(f"ngspice failed on {deck.name}: {errors[:2] or done.returncode}")
-
-
-def ideal_probe_files(folder, stem, freq, gain):
-    """The two Tian runs of an ideal probe (nothing loads VSNS) around a loop of gain T."""
-    write_raw(folder / f"{stem}_v.raw", "AC Analysis", {"frequency": freq + 0j, "v(a)": 1 / (1 + gain), "i(b)": 0 * gain})
-    write_raw(folder / f"{stem}_i.raw", "AC Analysis", {"frequency": freq + 0j, "v(a)": 0 * gain, "i(b)": 1 + 0 * gain})
-
-
-def two_pole_margin(gain, pole1, pole2):
-    """Phase margin of T0 / ((1 + s/p1)(1 + s/p2)), poles in rad/s, from the closed-form crossing."""
-    a, b, c = 1 / (pole1 * pole2) ** 2, 1 / pole1 ** 2 + 1 / pole2 ** 2, 1 - gain ** 2
-    omega = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
-    return 180 - math.degrees(math.atan(omega / pole1) + math.atan(omega / pole2))
-
-
-def three_pole(freq, gain, pole):
-    return gain / (1 + 2j * np.pi * freq / pole) ** 3
+from helpers import CASES, ROOT, fails, ideal_probe_files, measure, near, run_measure, run_ngspice, three_pole, two_pole_margin, write_raw
 
 
 # READING RAW FILES
 
-@case
-def raw_round_trip(folder):
+def test_raw_round_trip(folder):
     write_raw(folder / "a.raw", "AC Analysis", {"frequency": np.array([1.0, 10.0]) + 0j, "v(out)": np.array([1 + 2j, 3 - 4j])})
     plot = measure.read_raw(folder / "a.raw")
     assert list(plot) == ["frequency", "v(out)"] and plot["v(out)"][1] == 3 - 4j
 
 
-@case
-def raw_missing_fails(folder):
+def test_raw_missing_fails(folder):
     fails(measure.read_raw, folder / "absent.raw")
 
 
-@case
-def raw_truncated_fails(folder):
+def test_raw_truncated_fails():
     fails(measure.read_raw, CASES / "truncated.raw")
 
 
-@case
-def raw_garbled_number_fails(folder):
+def test_raw_garbled_number_fails():
     fails(measure.read_raw, CASES / "garbled_number.raw")
 
 
-@case
-def raw_without_flags_fails(folder):
+def test_raw_without_flags_fails():
     fails(measure.read_raw, CASES / "no_flags.raw")
 
 
 # WAVEFORM HELPERS
 
-@case
-def crossings_by_direction(folder):
+def test_crossings_by_direction():
     t = np.array([0, 1, 2, 3, 4.0])
     y = np.array([0, 2, 0, 2, 0.0])
     assert measure.crossings(t, y, 1, 1) == [0.5, 2.5]
     assert measure.crossings(t, y, 1, -1) == [1.5, 3.5]
 
 
-@case
-def average_on_uneven_steps(folder):
+def test_average_on_uneven_steps():
     t = np.sort(np.concatenate(([0.0, 10e-6], np.random.default_rng(1).uniform(0, 10e-6, 4000))))
     y = 40e-6 + 10e-6 * np.sin(2 * np.pi * t / 2e-6)
     near(measure.average(t, y, 2e-6, 8e-6), 40e-6, 0.01e-6, "average")
 
 
-@case
-def source_edges(folder):
+def test_source_edges():
     t = np.array([0, 1, 2, 3, 4, 5.0])
     y = np.array([0, 0, 1, 2, 0, 0.0])
     assert measure.first_change(t, y) == 1 and measure.last_change(t, y) == 4
@@ -168,24 +61,20 @@ def dip_waveform(first, second):
     return t, v
 
 
-@case
-def undershoot_deeper_first(folder):
+def test_undershoot_deeper_first():
     near(measure.undershoot(*dip_waveform(0.15, 0.08), 10e-6), 0.15, 1e-4, "undershoot")
 
 
-@case
-def undershoot_deeper_second(folder):
+def test_undershoot_deeper_second():
     near(measure.undershoot(*dip_waveform(0.08, 0.15), 10e-6), 0.15, 1e-4, "undershoot")
 
 
-@case
-def undershoot_ignores_rise(folder):
+def test_undershoot_ignores_rise():
     t, v = dip_waveform(-0.1, 0.05)
     near(measure.undershoot(t, v, 10e-6), 0.05, 1e-4, "undershoot")
 
 
-@case
-def overshoot_both_orders(folder):
+def test_overshoot_both_orders():
     for first, second in ((0.12, 0.05), (0.05, 0.12)):
         t, v = dip_waveform(-first, -second)
         near(measure.overshoot(t, v, 10e-6), 0.12, 1e-4, "overshoot")
@@ -198,24 +87,20 @@ def settling_waveform(late):
     return t, v
 
 
-@case
-def settling_time_last_exit(folder):
+def test_settling_time_last_exit():
     near(measure.settling_time(*settling_waveform(False), 10e-6), 3.8e-6, 1e-9, "settling time")
 
 
-@case
-def settling_time_late_excursion(folder):
+def test_settling_time_late_excursion():
     near(measure.settling_time(*settling_waveform(True), 10e-6), 17.2e-6 - 10e-6, 1e-9, "settling time")
 
 
-@case
-def settling_time_never_leaves(folder):
+def test_settling_time_never_leaves():
     t = np.linspace(0, 30e-6, 301)
     assert measure.settling_time(t, 1.2 + 0.005 * np.sin(t * 1e6), 10e-6) == 0
 
 
-@case
-def settling_unsettled_fails(folder):
+def test_settling_unsettled_fails():
     t = np.linspace(0, 30e-6, 3001)
     fails(measure.settling_time, t, 1.2 + 0.05 * np.sin(2 * np.pi * t / 0.5e-6), 10e-6)
 
@@ -229,8 +114,7 @@ def mode_waveform(glitch, high=1.2):
     return t, mode, np.full_like(t, 1.2)
 
 
-@case
-def transitions_up_and_down(folder):
+def test_transitions_up_and_down():
     for high in (1.2, 1.8):
         found = measure.transitions(*mode_waveform(False, high))
         assert len(found) == 2, found
@@ -238,21 +122,18 @@ def transitions_up_and_down(folder):
         near(found[1], 150e-6, 0.02e-6, "fall")
 
 
-@case
-def transitions_count_a_glitch(folder):
+def test_transitions_count_a_glitch():
     assert len(measure.transitions(*mode_waveform(True))) == 4
 
 
-@case
-def transitions_against_vout(folder):
+def test_transitions_against_vout():
     # 0.8 V is past half of VOUT but short of half of VIN
     t, mode, vout = mode_waveform(False, 0.8)
     assert len(measure.transitions(t, mode, vout)) == 2
     assert not measure.transitions(t, mode, np.full_like(t, 1.8))
 
 
-@case
-def mode_levels(folder):
+def test_mode_levels():
     assert measure.mode_level(1.18, 1.2) == 1 and measure.mode_level(1.8, 1.2) == 1
     assert measure.mode_level(0.01, 1.2) == 0 and measure.mode_level(0.6, 1.2) is None
     assert measure.mode_level(1.2, 1.8) is None
@@ -269,8 +150,7 @@ def hysteresis_sweeps(top=22e-3, high=1.2, rising=0.25e-3):
     return load, vout, up_mode, down_mode
 
 
-@case
-def trip_currents(folder):
+def test_trip_currents():
     for high in (1.2, 1.8):
         load, vout, up_mode, down_mode = hysteresis_sweeps(high=high)
         near(measure.trip_current(load, up_mode, vout, True), 0.25e-3, 50e-6, "rising trip")
@@ -278,8 +158,7 @@ def trip_currents(folder):
         fails(measure.trip_current, load, np.zeros_like(load), vout, True)
 
 
-@case
-def trip_current_takes_rising_edge(folder):
+def test_trip_current_takes_rising_edge():
     load, vout, up_mode, _ = hysteresis_sweeps()
     up_mode[:3] = 1.2
     near(measure.trip_current(load, up_mode, vout, True), 0.25e-3, 50e-6, "rising trip")
@@ -295,8 +174,7 @@ def dc_sweeps(folder, fvf_slope=2.0, fvf_top=0.6e-3, two_bottom=0.1e-3, two_top=
                                             "v(xldo.x)": 0.5 + 0 * heavy, "v(xldo.xfvf.fold)": 0.2 - 2 * heavy})
 
 
-@case
-def dc_bench(folder):
+def test_dc_bench(folder):
     dc_sweeps(folder)
     code, figures, error = run_measure("dc", folder)
     assert code == 0, error
@@ -306,8 +184,7 @@ def dc_bench(folder):
     near(figures["x_headroom_v"][0], 0.5 - 0.2 + 2 * 20e-3, 1e-6, "headroom")
 
 
-@case
-def dc_bench_lowest_in_fvf_sweep(folder):
+def test_dc_bench_lowest_in_fvf_sweep(folder):
     dc_sweeps(folder, fvf_slope=25.0)
     code, figures, error = run_measure("dc", folder)
     assert code == 0, error
@@ -315,23 +192,20 @@ def dc_bench_lowest_in_fvf_sweep(folder):
     near(figures["vout_max_v"][0], 1.203, 1e-6, "highest VOUT")
 
 
-@case
-def dc_bench_missing_sweep_fails(folder):
+def test_dc_bench_missing_sweep_fails(folder):
     dc_sweeps(folder)
     (folder / "dc_2st.raw").unlink()
     code, figures, _ = run_measure("dc", folder)
     assert code != 0 and not figures.get("vout_min_v")
 
 
-@case
-def dc_bench_gap_between_sweeps_fails(folder):
+def test_dc_bench_gap_between_sweeps_fails(folder):
     dc_sweeps(folder, fvf_top=0.05e-3)
     code, figures, _ = run_measure("dc", folder)
     assert code != 0 and not figures.get("vout_min_v")
 
 
-@case
-def dc_bench_short_two_stage_sweep_fails(folder):
+def test_dc_bench_short_two_stage_sweep_fails(folder):
     dc_sweeps(folder, two_top=15e-3)
     code, figures, _ = run_measure("dc", folder)
     assert code != 0 and not figures.get("vout_min_v")
@@ -339,28 +213,24 @@ def dc_bench_short_two_stage_sweep_fails(folder):
 
 # SMALL-SIGNAL FIGURES
 
-@case
-def margin_two_pole_exact(folder):
+def test_margin_two_pole_exact():
     freq = np.logspace(1, 9, 161)
     gain = 1000 / ((1 + 2j * np.pi * freq / 1e4) * (1 + 2j * np.pi * freq / 1e7))
     near(measure.phase_margin(freq, gain), two_pole_margin(1000, 1e4, 1e7), 0.5, "margin")
 
 
-@case
-def margin_unstable_is_negative(folder):
+def test_margin_unstable_is_negative():
     freq = np.logspace(1, 9, 161)
     omega = 1e5 * math.sqrt(100 ** (2 / 3) - 1)
     near(measure.phase_margin(freq, three_pole(freq, 100, 1e5)), 180 - 3 * math.degrees(math.atan(omega / 1e5)), 0.5, "margin")
 
 
-@case
-def margin_positive_feedback_fails(folder):
+def test_margin_positive_feedback_fails():
     freq = np.logspace(1, 9, 161)
     fails(measure.phase_margin, freq, -three_pole(freq, 100, 1e5))
 
 
-@case
-def margin_no_crossing_fails(folder):
+def test_margin_no_crossing_fails():
     freq = np.logspace(1, 9, 161)
     fails(measure.phase_margin, freq, three_pole(freq, 0.5, 1e5))
     fails(measure.phase_margin, freq[:60], three_pole(freq[:60], 100, 1e5))
@@ -376,16 +246,14 @@ def right_half_plane_loop(zero):
     return gain, bool(np.all((denominator + numerator).roots.real < 0))
 
 
-@case
-def margin_right_half_plane_stable_fails(folder):
+def test_margin_right_half_plane_stable_fails():
     gain, stable = right_half_plane_loop(1e4)
     freq = np.logspace(0, 9, 181)
     assert stable
     fails(measure.phase_margin, freq, gain(2j * np.pi * freq))
 
 
-@case
-def margin_right_half_plane_unstable_fails(folder):
+def test_margin_right_half_plane_unstable_fails():
     gain, stable = right_half_plane_loop(1e9)
     freq = np.logspace(0, 9, 181)
     assert not stable
@@ -400,18 +268,15 @@ def lifted_loop(lift):
     return freq, magnitude * np.exp(1j * np.radians(phase))
 
 
-@case
-def margin_phase_rise_below_limit(folder):
+def test_margin_phase_rise_below_limit():
     near(measure.phase_margin(*lifted_loop(80)), 60, 0.5, "margin")
 
 
-@case
-def margin_phase_rise_above_limit_fails(folder):
+def test_margin_phase_rise_above_limit_fails():
     fails(measure.phase_margin, *lifted_loop(100))
 
 
-@case
-def loop_margin_names_the_point(folder):
+def test_loop_margin_names_the_point(folder):
     gain, _ = right_half_plane_loop(1e4)
     freq = np.logspace(0, 9, 181)
     ideal_probe_files(folder, "stab_5", freq, gain(2j * np.pi * freq))
@@ -431,36 +296,31 @@ def notched_loop(first, second):
     return freq, magnitude * np.exp(1j * np.radians(phase))
 
 
-@case
-def margin_lowest_of_two_crossings(folder):
+def test_margin_lowest_of_two_crossings():
     near(measure.phase_margin(*notched_loop(-150, -120)), 30, 0.5, "margin")
     near(measure.phase_margin(*notched_loop(-120, -150)), 30, 0.5, "margin")
 
 
-@case
-def tian_ideal_two_pole(folder):
+def test_tian_ideal_two_pole(folder):
     run_ngspice(CASES / "tian_two_pole.sp", folder)
     near(measure.loop_margin(folder, "loop"), two_pole_margin(1000, 1e4, 1e7), 0.5, "margin")
 
 
-@case
-def tian_loaded_sense_node(folder):
+def test_tian_loaded_sense_node(folder):
     deck = (CASES / "tian_two_pole.sp").read_text().replace("rin=1e15", "rin=1k")
     (folder / "loaded.sp").write_text(deck)
     run_ngspice(folder / "loaded.sp", folder)
     near(measure.loop_margin(folder, "loop"), two_pole_margin(500, 1e4, 2e7), 0.5, "margin")
 
 
-@case
-def tian_missing_run_fails(folder):
+def test_tian_missing_run_fails(folder):
     freq = np.logspace(1, 9, 161)
     ideal_probe_files(folder, "loop", freq, three_pole(freq, 100, 1e6))
     (folder / "loop_i.raw").unlink()
     fails(measure.loop_margin, folder, "loop")
 
 
-@case
-def psr_bench(folder):
+def test_psr_bench(folder):
     freq = np.logspace(3, 8, 101)
     ripple = 0.1 * (1 + 1j * freq / 1e6)
     write_raw(folder / "psr.raw", "AC Analysis", {"frequency": freq + 0j, "v(vin)": 1 + 0 * ripple, "v(vout)": ripple})
@@ -470,8 +330,7 @@ def psr_bench(folder):
     near(figures["psr_100k_db"][0], -20 * math.log10(abs(0.1 * (1 + 0.1j))), 0.01, "rejection")
 
 
-@case
-def psr_off_target_load_prints_nothing(folder):
+def test_psr_off_target_load_prints_nothing(folder):
     freq = np.logspace(3, 8, 101)
     write_raw(folder / "psr.raw", "AC Analysis", {"frequency": freq + 0j, "v(vin)": freq * 0 + 1 + 0j, "v(vout)": freq * 0 + 0.1 + 0j})
     write_raw(folder / "psr_op.raw", "Operating Point", {"i(vload)": 5e-3})
@@ -512,8 +371,7 @@ STAB_NAMES = ["pm_0ma_deg", "pm_100ua_deg", "pm_1ma_deg", "pm_20ma_deg", "pm_bel
               "pm_above_fvf_deg", "pm_above_2st_deg", "pm_0ma_2st_deg"]
 
 
-@case
-def stab_bench(folder):
+def test_stab_bench(folder):
     margins = [50 + index for index in range(9)] + [70, 65, 60, 55, 48, 60, 62, 64, 66, 68]
     stab_folder(folder, margins)
     code, figures, error = run_measure("stab", folder)
@@ -525,8 +383,7 @@ def stab_bench(folder):
     near(figures["pm_2st_min_deg"][0], 48, 0.5, "lowest two-stage margin")
 
 
-@case
-def stab_bench_mode_at_vin_level(folder):
+def test_stab_bench_mode_at_vin_level(folder):
     margins = [50 + index for index in range(9)] + [60] * 10
     stab_folder(folder, margins, high=1.8)
     code, figures, error = run_measure("stab", folder)
@@ -536,8 +393,7 @@ def stab_bench_mode_at_vin_level(folder):
         near(figures[name][0], margin, 0.5, name)
 
 
-@case
-def stab_lowest_at_either_end(folder):
+def test_stab_lowest_at_either_end(folder):
     for sweep, lowest in (([47] + [60] * 9, 47), ([60] * 9 + [47], 47)):
         stab_folder(folder, [60] * 9 + sweep)
         code, figures, error = run_measure("stab", folder)
@@ -545,38 +401,33 @@ def stab_lowest_at_either_end(folder):
         near(figures["pm_2st_min_deg"][0], lowest, 0.5, "lowest two-stage margin")
 
 
-@case
-def stab_wrong_mode_prints_nothing(folder):
+def test_stab_wrong_mode_prints_nothing(folder):
     stab_folder(folder, [60] * 19, wrong_mode=6)
     code, figures, error = run_measure("stab", folder)
     assert code == 0, error
     assert "pm_above_fvf_deg" not in figures and "pm_above_2st_deg" in figures
 
 
-@case
-def stab_wrong_sweep_mode_drops_minimum(folder):
+def test_stab_wrong_sweep_mode_drops_minimum(folder):
     stab_folder(folder, [60] * 19, wrong_mode=12)
     code, figures, error = run_measure("stab", folder)
     assert code == 0 and "pm_2st_min_deg" not in figures, error
 
 
-@case
-def stab_wrong_force_fails(folder):
+def test_stab_wrong_force_fails(folder):
     stab_folder(folder, [60] * 19, wrong_force=2)
     code, _, _ = run_measure("stab", folder)
     assert code != 0
 
 
-@case
-def stab_missing_point_fails(folder):
+def test_stab_missing_point_fails(folder):
     stab_folder(folder, [60] * 19)
     (folder / "stab_18_v.raw").unlink()
     code, _, _ = run_measure("stab", folder)
     assert code != 0
 
 
-@case
-def stab_replica_bench(folder):
+def test_stab_replica_bench(folder):
     freq = np.logspace(1, 9, 161)
     for index in range(2):
         ideal_probe_files(folder, f"replica_{index}", freq, 1000 / ((1 + 2j * np.pi * freq / 1e4) * (1 + 2j * np.pi * freq / 1e7)))
@@ -612,8 +463,7 @@ def step_record(folder, name, falling=False, drop=None, trip=0.25e-3):
     write_raw(folder / f"{name}_trip.raw", "DC", {"i-sweep": load, "i(vload)": load, "v(mode)": up_mode, "v(vout)": vout})
 
 
-@case
-def step_up_bench(folder):
+def test_step_up_bench(folder):
     step_record(folder, "step_up")
     code, figures, error = run_measure("step_up", folder)
     assert code == 0, error
@@ -629,15 +479,13 @@ def step_up_bench(folder):
     near(figures["ground_ma"][0], 0.14 * 20.0003 + 0.05, 1e-3, "ground current")
 
 
-@case
-def step_up_without_input_current_fails(folder):
+def test_step_up_without_input_current_fails(folder):
     step_record(folder, "step_up", drop="i(vin)")
     code, figures, _ = run_measure("step_up", folder)
     assert code != 0 and "ground_ma" not in figures
 
 
-@case
-def step_up_trip_below_edge_start(folder):
+def test_step_up_trip_below_edge_start(folder):
     # 0.15 mA is below 1% of the step, so the load crosses it before the delivered edge's start
     step_record(folder, "step_up", trip=0.15e-3)
     code, figures, error = run_measure("step_up", folder)
@@ -649,23 +497,20 @@ def step_up_trip_below_edge_start(folder):
     near(figures["load_trip_to_main_ns"][0], 10350 - crossing, 1, "load trip to main")
 
 
-@case
-def step_up_without_trip_sweep_fails(folder):
+def test_step_up_without_trip_sweep_fails(folder):
     step_record(folder, "step_up")
     (folder / "step_up_trip.raw").unlink()
     code, figures, _ = run_measure("step_up", folder)
     assert code != 0 and "load_trip_to_mode_ns" not in figures
 
 
-@case
-def step_up_fast_without_load_fails(folder):
+def test_step_up_fast_without_load_fails(folder):
     step_record(folder, "step_up_fast", drop="i(vload)")
     code, figures, _ = run_measure("step_up_fast", folder)
     assert code != 0 and not figures
 
 
-@case
-def step_down_bench(folder):
+def test_step_down_bench(folder):
     step_record(folder, "step_down", falling=True)
     code, figures, error = run_measure("step_down", folder)
     assert code == 0, error
@@ -676,8 +521,7 @@ def step_down_bench(folder):
     near(figures["settle_us"][0], (settle - 10.01e-6) * 1e6, 0.01, "settling from the start of the delivered edge")
 
 
-@case
-def step_missing_record_fails(folder):
+def test_step_missing_record_fails(folder):
     code, figures, _ = run_measure("step_up_fast", folder)
     assert code != 0 and not figures
 
@@ -696,16 +540,14 @@ def ramp(jumps=(), top=20e-3):
 EDGE_WINDOWS = ((0, 1e-6), (2.5e-6, 3e-6))
 
 
-@case
-def load_edge_straight_ramp(folder):
+def test_load_edge_straight_ramp():
     start, rise, slope = measure.load_edge(*ramp(), *EDGE_WINDOWS)
     near(start, 1.01e-6, 1e-12, "start")
     near(rise, 800e-9, 1e-12, "edge")
     near(slope, 20e3, 1, "slope")
 
 
-@case
-def load_edge_falling(folder):
+def test_load_edge_falling():
     t, load = ramp()
     start, rise, slope = measure.load_edge(t, 20e-3 - load, *EDGE_WINDOWS)
     near(start, 1.01e-6, 1e-12, "start")
@@ -713,31 +555,27 @@ def load_edge_falling(folder):
     near(slope, 20e3, 1, "slope")
 
 
-@case
-def load_edge_catches_a_jump(folder):
+def test_load_edge_catches_a_jump():
     # 0.75 mA in 9 ns at 1.5 us on a ramp of 19.25 mA/us
     _, rise, slope = measure.load_edge(*ramp([(1.5e-6, 0.75e-3, 9e-9)]), *EDGE_WINDOWS)
     near(rise, (17.25 - 2) / 19.25 * 1e-6, 1e-11, "edge")
     near(slope, 19.25e3 + 0.75e-3 / 9e-9, 10, "slope")
 
 
-@case
-def load_edge_larger_jump_either_order(folder):
+def test_load_edge_larger_jump_either_order():
     for jumps in ([(1.3e-6, 0.5e-3, 10e-9), (1.7e-6, 0.25e-3, 10e-9)], [(1.3e-6, 0.25e-3, 10e-9), (1.7e-6, 0.5e-3, 10e-9)]):
         _, _, slope = measure.load_edge(*ramp(jumps), *EDGE_WINDOWS)
         near(slope, 19.25e3 + 0.5e-3 / 10e-9, 10, "slope")
 
 
-@case
-def load_edge_flat_fails(folder):
+def test_load_edge_flat_fails():
     t, load = ramp()
     fails(measure.load_edge, t, np.full_like(t, 0.3e-6), *EDGE_WINDOWS)
     # a pulse that is back at its start level by the end
     fails(measure.load_edge, t, np.where(t < 2.2e-6, load, 0), *EDGE_WINDOWS)
 
 
-@case
-def iq_bench(folder):
+def test_iq_bench(folder):
     t = np.linspace(0, 100e-6, 10001)
     write_raw(folder / "iq.raw", "Transient Analysis",
               {"time": t, "i(vin)": -45e-6 + 1e-6 * np.sin(t * 1e7)})
@@ -760,8 +598,7 @@ def handover_record(folder, high, drop=None, bumps=(0.05, 0)):
     write_raw(folder / "handover.raw", "Transient Analysis", vectors)
 
 
-@case
-def handover_bench(folder):
+def test_handover_bench(folder):
     for high in (1.2, 1.8):
         handover_record(folder, high)
         code, figures, error = run_measure("handover", folder)
@@ -776,8 +613,7 @@ def handover_bench(folder):
             near(slope, 0.2, 1e-4, "slope")
 
 
-@case
-def handover_mode_high_either_order(folder):
+def test_handover_mode_high_either_order(folder):
     for bumps in ((0.03, 0.08), (0.08, 0.03)):
         handover_record(folder, 1.2, bumps=bumps)
         code, figures, error = run_measure("handover", folder)
@@ -785,8 +621,7 @@ def handover_mode_high_either_order(folder):
         near(figures["mode_high_v"][0], 1.28, 1e-3, "highest MODE")
 
 
-@case
-def handover_without_load_fails(folder):
+def test_handover_without_load_fails(folder):
     handover_record(folder, 1.2, drop="i(vload)")
     code, figures, _ = run_measure("handover", folder)
     assert code != 0 and "edge_ns" not in figures
@@ -808,8 +643,7 @@ def startup_records(folder):
                   {"time": t, "v(vout)": vout, "v(vin)": supply, "i(vload)": np.full_like(t, load)})
 
 
-@case
-def startup_bench(folder):
+def test_startup_bench(folder):
     startup_records(folder)
     code, figures, error = run_measure("startup", folder)
     assert code == 0, error
@@ -820,8 +654,7 @@ def startup_bench(folder):
         near(figures["load_ma"][index], load * 1e3, 1e-9, f"load of {name}")
 
 
-@case
-def startup_names_each_case(folder):
+def test_startup_names_each_case(folder):
     startup_records(folder)
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "startup", str(folder)],
                           capture_output=True, text=True)
@@ -830,8 +663,7 @@ def startup_names_each_case(folder):
         assert f"case {name}: VIN from 0 to 1.800 V in {rise * 1e6:g} us" in done.stdout, done.stdout
 
 
-@case
-def startup_missing_case_fails(folder):
+def test_startup_missing_case_fails(folder):
     startup_records(folder)
     (folder / "startup_ramp10_0ma.raw").unlink()
     code, _, _ = run_measure("startup", folder)
@@ -869,8 +701,7 @@ def run_stress(folder):
     return done.returncode, figures, done.stdout + done.stderr
 
 
-@case
-def stress_devices_flattened(folder):
+def test_stress_devices_flattened(folder):
     stress_folder(folder, [0] * 4, [0] * 4)
     devices = measure.lv_devices(folder / "run.sp")
     assert devices == [
@@ -880,8 +711,7 @@ def stress_devices_flattened(folder):
     ], devices
 
 
-@case
-def stress_worst_in_later_device_and_case(folder):
+def test_stress_worst_in_later_device_and_case(folder):
     # X7's drain to bulk is VOUT: 1.3, 1.4, 1.65 and 1.25 V. X1's gate to source is 1.8 V less bias: 1.5, 1.45,
     # 1.55 and 1.4 V. The HV device sees 3.8 V.
     stress_folder(folder, [0.1, 0.2, 0.45, 0.05], [0.3, 0.35, 0.25, 0.4])
@@ -893,8 +723,7 @@ def stress_worst_in_later_device_and_case(folder):
     assert "xtop.xcore.xinner.x7 (sg13_lv_nmos), drain to bulk, 1.6500 V in case vref_late at 5 us" in log, log
 
 
-@case
-def stress_worst_in_earlier_device_and_case(folder):
+def test_stress_worst_in_earlier_device_and_case(folder):
     # X1's gate to source: 1.6, 1.45, 1.55 and 1.4 V, from 1 us. X7's drain to bulk: 1.3, 1.4, 1.5 and 1.25 V.
     stress_folder(folder, [0.1, 0.2, 0.3, 0.05], [0.2, 0.35, 0.25, 0.4])
     code, figures, log = run_stress(folder)
@@ -903,8 +732,7 @@ def stress_worst_in_earlier_device_and_case(folder):
     assert "xtop.xcore.x1 (sg13_lv_pmos), gate to source, 1.6000 V in case ramp1 at 1 us" in log, log
 
 
-@case
-def stress_worst_in_last_case(folder):
+def test_stress_worst_in_last_case(folder):
     stress_folder(folder, [0.1, 0.2, 0.3, 0.5], [0.3, 0.35, 0.25, 0.4])
     code, figures, log = run_stress(folder)
     assert code == 0, log
@@ -913,32 +741,28 @@ def stress_worst_in_last_case(folder):
     assert "drain to bulk, 1.7000 V in case no_ibias at 6 us" in log, log
 
 
-@case
-def stress_missing_node_fails(folder):
+def test_stress_missing_node_fails(folder):
     stress_folder(folder, [0.1] * 4, [0.3] * 4, drop="v(xtop.xcore.xinner.tail)")
     code, figures, log = run_stress(folder)
     assert code != 0 and "lv_stress_max_v" not in figures, log
     assert "v(xtop.xcore.xinner.tail)" in log and "xtop.xcore.xinner.x7" in log, log
 
 
-@case
-def stress_missing_record_fails(folder):
+def test_stress_missing_record_fails(folder):
     stress_folder(folder, [0.1] * 4, [0.3] * 4)
     (folder / "stress_no_ibias.raw").unlink()
     code, figures, _ = run_stress(folder)
     assert code != 0 and "lv_stress_max_v" not in figures
 
 
-@case
-def stress_missing_deck_fails(folder):
+def test_stress_missing_deck_fails(folder):
     stress_folder(folder, [0.1] * 4, [0.3] * 4)
     (folder / "run.sp").unlink()
     code, figures, _ = run_stress(folder)
     assert code != 0 and not figures
 
 
-@case
-def stress_without_lv_devices_fails(folder):
+def test_stress_without_lv_devices_fails(folder):
     stress_folder(folder, [0.1] * 4, [0.3] * 4)
     cells = (folder / "stress_cells.spice").read_text()
     (folder / "stress_cells.spice").write_text(cells.replace("sg13_lv_", "sg13_hv_"))
@@ -946,8 +770,7 @@ def stress_without_lv_devices_fails(folder):
     assert code != 0 and "lv_stress_max_v" not in figures, log
 
 
-@case
-def stress_garbled_netlist_fails(folder):
+def test_stress_garbled_netlist_fails(folder):
     stress_folder(folder, [0.1] * 4, [0.3] * 4)
     cells = (folder / "stress_cells.spice").read_text()
     deck = (folder / "run.sp").read_text()
@@ -978,16 +801,14 @@ def stress_garbled_netlist_fails(folder):
     assert code == 0, log
 
 
-@case
-def unknown_bench_fails(folder):
+def test_unknown_bench_fails(folder):
     code, _, _ = run_measure("nonesuch", folder)
     assert code != 0
 
 
 # LOAD DRIVER
 
-@case
-def fixture_ratio_linear(folder):
+def test_fixture_ratio_linear(folder):
     run_ngspice(CASES / "fixture_linearity.sp", folder, kit=True)
     ratios = []
     for index in (1, 2, 3):
@@ -1000,84 +821,3 @@ def fixture_ratio_linear(folder):
     for index in (1, 2, 3):
         standing = float(measure.read_raw(folder / f"standing_{index}.raw")["i(vload)"][0])
         assert 0 <= standing <= 1e-6, f"standing load {standing * 1e6:.3f} uA"
-
-
-# FINGER MERGING
-
-sys.path.insert(0, str(ROOT / "layout"))
-import merge_fingers  # noqa: E402
-
-
-def merged_devices(lines):
-    devices = {}
-    for line in lines:
-        if line.startswith("X"):
-            fields = line.split()
-            values = dict(item.split("=") for item in fields[6:])
-            devices[tuple(fields[1:5]) + (values["l"],)] = {key: merge_fingers.number(value) for key, value in values.items()}
-    return devices
-
-
-@case
-def merge_parallel_fingers(folder):
-    lines = merge_fingers.merge((CASES / "merge_fingers.spice").read_text().splitlines(keepends=True))
-    devices = merged_devices(lines)
-    assert len(devices) == 3, devices
-    # drain and source ordered by name, so VIN is the drain of the merged device
-    main = devices[("VIN", "x", "VOUT", "VIN", "0.4u")]
-    near(main["w"], 12e-6, 1e-12, "width")
-    near(main["ng"], 4, 0, "fingers")
-    near(main["ad"], 2e-12 + 3e-12 + 2e-12, 1e-18, "drain area")
-    near(main["as"], 1e-12 + 0.5e-12 + 1e-12, 1e-18, "source area")
-    near(main["pd"], 5e-6 + 6e-6 + 5e-6, 1e-12, "drain perimeter")
-    near(main["ps"], 4e-6 + 2e-6 + 4e-6, 1e-12, "source perimeter")
-    assert ("VIN", "y", "VOUT", "VIN", "0.4u") in devices and ("VIN", "x", "VOUT", "VIN", "0.8u") in devices
-    assert sum(line.startswith("Cw") for line in lines) == 2
-    assert lines[-1].startswith(".ends")
-
-
-@case
-def merge_garbled_fails(folder):
-    text = (CASES / "merge_fingers.spice").read_text()
-    for garbled in (text.replace(" w=3u l=0.4u pre_layout=0\nX4", " l=0.4u pre_layout=0\nX4"),
-                    text.replace("ad=1p pd=4u as=2p ps=5u w=6u", "ad=1q pd=4u as=2p ps=5u w=6u"),
-                    text.replace(".ends cell", "")):
-        assert garbled != text
-        try:
-            merge_fingers.merge(garbled.splitlines(keepends=True))
-        except merge_fingers.MergeError:
-            continue
-        raise AssertionError("no MergeError raised")
-    code = subprocess.run([sys.executable, str(ROOT / "layout" / "merge_fingers.py"), str(folder / "missing.spice"),
-                           str(folder / "out.spice")], capture_output=True).returncode
-    assert code != 0
-
-
-def main():
-    misses = set()
-    listed = ROOT / "tests" / "known_misses"
-    if listed.exists():
-        misses = {line.split("#")[0].strip() for line in listed.read_text().splitlines()} - {""}
-    passed = failed = 0
-    unexpected = []
-    for function in CASE_LIST:
-        with tempfile.TemporaryDirectory(prefix="ldo-test-") as folder:
-            try:
-                with contextlib.redirect_stdout(io.StringIO()):
-                    function(Path(folder))
-            except Exception as error:  # noqa: BLE001
-                failed += 1
-                reason = str(error) or traceback.format_exc(limit=1).strip().splitlines()[-1]
-                listed_miss = function.__name__ in misses
-                print(f"FAIL {function.__name__}: {reason}{' (known miss)' if listed_miss else ''}")
-                if not listed_miss:
-                    unexpected.append(function.__name__)
-            else:
-                passed += 1
-                print(f"PASS {function.__name__}")
-    print(f"{passed} passed, {failed} failed")
-    return 1 if unexpected else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
