@@ -15,7 +15,8 @@ MERGED := build/merged/ldo_pass.spice
 .PHONY: all blocks layout layout-pictures test corners mismatch-handover
 
 # MAIN JOB AT TYPICAL
-all:
+# The drawn blocks are simulated as extracted, so their layout is built first.
+all: layout
 	@status=0; \
 	for bench in handover step_up; do \
 		echo "$(SIGNOFF) sim $(CONFIG) $$bench --corner tt"; \
@@ -47,7 +48,7 @@ layout-pictures: $(GDS)
 # CI
 # A failing run does not stop the ones after it, so that the log shows all of them.
 test:
-	tests/run
+	python3 -m pytest -q -rxX -p no:cacheprovider tests
 	$(MAKE) layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
