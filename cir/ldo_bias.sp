@@ -1,4 +1,4 @@
-* 2 uA in at IBIAS, 6 uA from VIN, 31 uA bleed on VOUT
+* 2 uA in at IBIAS, 6 uA from VIN, 33 uA bleed on VOUT
 * nbias and pbias are the gates of 1 uA units (HV NMOS w=2u l=2u, HV PMOS w=4u l=2u)
 .subckt ldo_bias VIN GND IBIAS VOUT nbias pbias vcasn bgood
 
@@ -19,7 +19,7 @@ xmca vcasn vcasn scas GND sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u
 xmcb scas vcasn GND GND sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long triode foot lifts vcasn about 0.15 V above a diode
 
 * BLEED
-xmbl VOUT nbias GND GND sg13_hv_nmos w=62u l=2u ng=31 as=10.91p ad=10.54p ps=71.92u pd=66.96u $ 31 units, so M_SUB carries 41 uA at zero load and reaches the rising trip sooner on a step
+xmbl VOUT nbias GND GND sg13_hv_nmos w=66u l=2u ng=33 as=11.62p ad=11.22p ps=76.56u pd=71.28u $ 33 units, so M_SUB carries 43 uA at zero load and reaches the rising trip sooner on a step
 
 * BIAS GOOD
 * bgood holds both pass gates at VIN and the comparator in FVF mode while it is low. It starts low

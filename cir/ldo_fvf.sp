@@ -1,5 +1,5 @@
 * folded FVF control stage with replica bias, VIN 1.5 to 2.0 V
-* I_C about 8 uA (14 uA in two-stage mode), fold 24 uA, x load 14 uA, replica 6 uA, replica amplifier 1.5 uA, two-stage sink copy 2 uA
+* I_C about 8 uA (14 uA in two-stage mode), fold 22 uA, x load 12 uA, replica 5.5 uA, replica amplifier 1.5 uA, two-stage sink copy 2 uA
 * replica loop crossing near 20 kHz, gm_c / C_M near 1.1 MHz in FVF mode and 1.75 times that in two-stage mode
 .subckt ldo_fvf VIN GND VOUT VSNS VREF x en enb nbias pbias vcasn vamp vctrl bgood
 
@@ -11,16 +11,16 @@ xmc1d fold vctrl VSNS VSNS sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68
 xmc2 foldr vctrl vrep vrep sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit at I_C / 4, same density
 
 * FOLD
-xmfa fold nbias GND GND sg13_hv_nmos w=48u l=2u ng=24 as=16.32p ad=16.32p ps=112.32u pd=112.32u $ 24 units, I_FA = 24 uA: what the fold needs beyond I_C goes to the bleed, where it speeds the step
-xmfr foldr nbias sfr GND sg13_hv_nmos w=23.7u l=2u ng=12 as=8.058p ad=8.058p ps=55.56u pd=55.56u $ 6 units as two in series at the fold sink's length, for four times the area
-xmfr2 sfr nbias GND GND sg13_hv_nmos w=23.7u l=2u ng=12 as=8.058p ad=8.058p ps=55.56u pd=55.56u $ 1.25% narrow, because a stack carries a little more than half of one device
-xmf x vcasn fold GND sg13_hv_nmos w=14u l=0.45u ng=2 as=4.76p ad=4.76p ps=29.36u pd=29.36u $ cascode, 1 um per uA of I_F keeps fold low, so x stays 0.2 V above it at 20 mA
-xmfrc xr vcasn foldr GND sg13_hv_nmos w=3.5u l=0.45u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ quarter copy
+xmfa fold nbias GND GND sg13_hv_nmos w=44u l=2u ng=22 as=14.96p ad=14.96p ps=102.96u pd=102.96u $ 22 units, I_FA = 22 uA: what the fold needs beyond I_C goes to the bleed, where it speeds the step
+xmfr foldr nbias sfr GND sg13_hv_nmos w=21.725u l=2u ng=11 as=7.3865p ad=7.3865p ps=50.93u pd=50.93u $ 5.5 units as two in series at the fold sink's length, for four times the area
+xmfr2 sfr nbias GND GND sg13_hv_nmos w=21.725u l=2u ng=11 as=7.3865p ad=7.3865p ps=50.93u pd=50.93u $ 1.25% narrow, because a stack carries a little more than half of one device
+xmf x vcasn fold GND sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u $ cascode, 1 um per uA of I_F keeps fold low, so x stays 0.2 V above it at 20 mA
+xmfrc xr vcasn foldr GND sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ quarter copy
 
 * X LOAD AND REPLICA SOURCE
-xmxl x pbias VIN VIN sg13_hv_pmos w=56u l=2u ng=14 as=19.04p ad=19.04p ps=121.52u pd=121.52u $ 14 units, I_F = 14 uA, so I_C = I_FA - I_F
-xmxr xr pbias sxr VIN sg13_hv_pmos w=27.825u l=2u ng=7 as=9.4605p ad=9.4605p ps=60.41u pd=60.41u $ 3.5 units as two in series at the x load's length, for four times the area
-xmxr2 sxr pbias VIN VIN sg13_hv_pmos w=27.825u l=2u ng=7 as=9.4605p ad=9.4605p ps=60.41u pd=60.41u $ 0.6% narrow for the same reason
+xmxl x pbias VIN VIN sg13_hv_pmos w=48u l=2u ng=12 as=16.32p ad=16.32p ps=104.16u pd=104.16u $ 12 units, I_F = 12 uA, so I_C = I_FA - I_F
+xmxr xr pbias sxr VIN sg13_hv_pmos w=23.85u l=2u ng=6 as=8.109p ad=8.109p ps=51.78u pd=51.78u $ 3 units as two in series at the x load's length, for four times the area
+xmxr2 sxr pbias VIN VIN sg13_hv_pmos w=23.85u l=2u ng=6 as=8.109p ad=8.109p ps=51.78u pd=51.78u $ 0.6% narrow for the same reason
 
 * REPLICA PASS
 xmsr vrep xr VIN VIN sg13_hv_pmos w=20u l=0.4u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u $ closes a quarter-scale FVF, so Mc2 carries exactly the fold difference as Mc1 does

@@ -155,8 +155,8 @@ nmos.add([mos("lvn", 4, 4, "GND", "GND", "GND"), F, F, mos("lvn", 4, 4, "n3s", "
           mos("lvn", 4, 4, "GND", "GND", "GND")], tie=ptap)
 
 # HV NMOS: cascodes and switches
-nmos.add([mos("hvn", 7, 0.45, "x", "vcasn", "fold"), mos("hvn", 7, 0.45, "x", "vcasn", "fold"),
-          mos("hvn", 3.5, 0.45, "xr", "vcasn", "foldr"),
+nmos.add([mos("hvn", 6, 0.45, "x", "vcasn", "fold"), mos("hvn", 6, 0.45, "x", "vcasn", "fold"),
+          mos("hvn", 3, 0.45, "xr", "vcasn", "foldr"),
           mos("hvn", 4, 0.45, "fold", "en", "sink2"),
           mos("hvn", 2, 0.45, "c3", "vcasn", "n3"), mos("hvn", 1, 0.45, "n3", "VIN", "n3s")],
          tie=ptap, tgo=True)
@@ -176,7 +176,7 @@ SINK = {"A": mos("hvn", 2, 2, "fold", "nbias", "GND"),
         "R": mos("hvn", 1.975, 2, "foldr", "nbias", "sfr"),
         "S": mos("hvn", 1.975, 2, "sfr", "nbias", "GND"),
         "D": mos("hvn", 2, 2, "GND", "GND", "GND")}
-sink_rows = ["ARASARASASRA", "RASARASAARAS"]
+sink_rows = ["ARASARASARA", "RASARASARAS"]
 sink_rows += [mirrored(pattern, {"R": "S", "S": "R"}) for pattern in reversed(sink_rows)]
 for pattern in sink_rows:
     nmos.add([SINK[key] for key in ["D", *pattern, "D"]], tie=ptap, tgo=True)
@@ -200,7 +200,7 @@ def resistor(kind, length, bends, x, y_body, ends):
 
 
 # Eight legs of 35.685 um and seven bends make the schematic's 294 um in the kit's model.
-y_res = nmos.y + 8.5  # the resistors' terminal lines fall between the PMOS tracks that cross to the channel
+y_res = nmos.y + 9.5  # the resistors' terminal lines fall between the PMOS tracks that cross to the channel
 nmos.y = resistor("rhigh", 35.685, 7, 2.0, y_res, [("sa", y_res - 3.2), ("tail", y_res - 0.8)])
 resistor("rhigh", 35.685, 7, 14.0, y_res, [("sb", y_res - 4.0), ("tail", y_res - 0.8)])
 resistor("rppd", 7.7, 0, 26.0, y_res, [("cmz", y_res - 1.6), ("cmy", y_res + 9.5)])
@@ -243,7 +243,7 @@ LOAD = {"L": mos("hvp", 4, 2, "x", "pbias", "VIN"),
         "R": mos("hvp", 3.975, 2, "xr", "pbias", "sxr"),
         "S": mos("hvp", 3.975, 2, "sxr", "pbias", "VIN"),
         "D": mos("hvp", 4, 2, "VIN", "VIN", "VIN")}
-load_rows = ["LRSLSLR", "SLRLLSL"]
+load_rows = ["LRLSLR", "SLRLSL"]
 load_rows += [mirrored(pattern, {"R": "S", "S": "R"}) for pattern in reversed(load_rows)]
 for pattern in load_rows:
     pmos.add([LOAD[key] for key in ["D", *pattern, "D"]], tie=ntap, tgo=True)
