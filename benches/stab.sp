@@ -34,11 +34,12 @@ compose forces_2st values 0 0 0 0 0 1 0 0 1 1 1 1 1 1 1 1 1 1 1
 compose forces_fvf values 0 0 0 0 0 0 1 0 0 0 0 0 0 0 0 0 0 0 0
 compose targets values 0 100u 1m 20m 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 * The first operating point of each point holds its mode with a force input, and the later two run
-* with the point's own forces. The free points beside the hysteresis band (4 at 0.9 I_dn in FVF mode,
-* 7 at 1.1 I_up in two-stage mode) so start from their own mode, and their op only has to release the
-* force: the solver's transient fallback stopped on the unforced jump across the band at tt.
-compose holds_2st values 0 0 0 0 0 1 0 1 1 1 1 1 1 1 1 1 1 1 1
-compose holds_fvf values 0 0 0 0 1 0 1 0 0 0 0 0 0 0 0 0 0 0 0
+* with the point's own forces. The free points (0 to 3, and 4 at 0.9 I_dn in FVF mode, 7 at 1.1 I_up
+* in two-stage mode) so start from their own mode, and their op only has to release the force: the
+* solver's transient fallback stopped on the unforced jump across the band at tt, and at 1 mA once
+* bgood held the pass gates through the fallback's start-up.
+compose holds_2st values 0 0 1 1 0 1 0 1 1 1 1 1 1 1 1 1 1 1 1
+compose holds_fvf values 1 1 0 0 1 0 1 0 0 0 0 0 0 0 0 0 0 0 0
 
 * TRIP CURRENTS
 * MODE is read against half of VOUT, which holds whether MODE swings to VOUT or to VIN.

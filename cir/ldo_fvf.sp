@@ -48,9 +48,11 @@ xmsw2c3 s2 s2off VSNS VSNS sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4
 xmsw2c4 s2 s2off VSNS VSNS sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * SWITCH DRIVER
-* An inverter of en on VOUT drives the LV source switches, because enb at VIN put up to 1.8 V
-* across them while VOUT was still low at power-up.
-xmsdp s2off en VOUT VIN sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ in the VIN well beside xmrz
+* An inverter of en on VSNS drives the LV source switches, because enb at VIN put up to 1.8 V
+* across them while VOUT was still low at power-up. It runs from VSNS, the switches' own source, so
+* that their gate and source stay on the same side of the Tian probe: from VOUT the probe sat
+* across their gate and source and opened a loop that missed it.
+xmsdp s2off en VSNS VIN sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ in the VIN well beside xmrz
 xmsdn s2off en GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * TWO-STAGE SINK

@@ -255,7 +255,7 @@ for pattern in ("DPQQPD", "DQPPQD"):
     pmos.add([AMP[key] for key in pattern], tie=ntap, tgo=True)
 
 # HV PMOS: switch driver pull-up, replica pass hold, o1 preset
-pmos.add([mos("hvp", 2, 0.4, "s2off", "en", "VOUT"), mos("hvp", 1, 0.4, "xr", "bgood", "VIN"),
+pmos.add([mos("hvp", 2, 0.4, "s2off", "en", "VSNS"), mos("hvp", 1, 0.4, "xr", "bgood", "VIN"),
           mos("hvp", 4, 0.4, "o1", "bgood", "VREF")], tie=ntap, tgo=True)
 wells.append(("VIN", pmos.x0 - 1.2, vin_well_bottom, pmos.x_end + 1.2, pmos.y))
 

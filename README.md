@@ -7,7 +7,8 @@ aarfvfregulator is a 1.2 V output-capacitorless LDO on IHP SG13G2 for an always-
 ```
                 +-------------+
   IBIAS ------->|  ldo_bias   |----> nbias, pbias, vcasn to every block
-                |             |----> 25 uA bleed sink on VOUT
+                |             |----> bgood to ldo_fvf, ldo_stage2, ldo_modecmp
+                |             |----> 33 uA bleed sink on VOUT
                 +-------------+
 
                 +-------------+    x     +--------------------+
@@ -27,13 +28,14 @@ aarfvfregulator is a 1.2 V output-capacitorless LDO on IHP SG13G2 for an always-
                 +-------------+
 ```
 
-The top level (cir/ldo.sp) only wires the five blocks. VSNS is joined to VOUT at the load, and the loop-gain benches place the Tian probe between the two, so every loop crosses the probe in both modes.
+The top level (cir/ldo.sp) only wires the five blocks, with the estimated capacitance of the routes between them (cir/ldo_routes.sp) until the top level is drawn. VSNS is joined to VOUT at the load, and the loop-gain benches place the Tian probe between the two, so every loop crosses the probe in both modes.
 
 ## Operation
 
 - FVF mode. Mc1, a common-gate LV PMOS with its source at VSNS and its gate at vctrl, carries the control current. The fold Mf passes the rest of the fold current into x, which drives M_SUB. A quarter-scale replica FVF with its own slow amplifier sets vctrl so that VOUT follows VREF.
 - Two-stage mode. M2, a copy of M_SUB at 1/8.3 with its gate on x, drives an NMOS mirror of gain 5 that pulls mg down against an offset current, so M_SUB carries about 3.2 mA of 20 mA. M_MAIN therefore enters from zero current only above the rising trip and is off again before the load falls back to the lower trip, which keeps the handover free of steps. Three more Mc1 units, whose drains stay on the fold, join through switches at their sources, with a sink copied from the replica so that VOUT does not step, and the loop's bandwidth and supply rejection rise by 1.75 where the pass devices are strong. C_M runs from x to VOUT in series with a zero resistor, 6 kohm in FVF mode and 2 kohm in two-stage mode, and stays a Miller capacitor in both modes.
 - Mode change. Ms_sub and Ms_main copy both pass currents into isns at about 1/100, so ldo_modecmp compares the whole load current with its reference in either mode. The rising trip is 0.21 to 0.23 mA and the falling trip 0.12 to 0.14 mA at the three sign-off corners (stab: i_up_ma, i_dn_ma in the whole signoff run at 5609256).
+- Power-up. bgood stays low until the bias bank carries about a fifth of its current. While it is low, x, mg and the replica's gate are held at VIN and the comparator in FVF mode, and the replica amplifier's output is preset to VREF. A VIN ramp as fast as 1 us therefore leaves VOUT low until the loop starts, and with IBIAS missing VOUT stays low (below 0.6 V in the stress bench). Every thin-oxide (sg13_lv) device stays within 1.6 V on each pair of terminals at power-up and with VREF or IBIAS missing.
 - Force inputs. FORCE_2ST holds two-stage mode and FORCE_FVF holds FVF mode, and FORCE_2ST wins if both are high. They are for test only: they let the stability bench hold a mode on either side of the hysteresis band. Two-stage mode held below the falling trip has too little margin (27 to 35 degrees at zero load and 100 pF), so the chip must not use FORCE_2ST to pre-enable two-stage mode.
 
 ## Ports
@@ -44,7 +46,7 @@ The top level (cir/ldo.sp) only wires the five blocks. VSNS is joined to VOUT at
 | GND | supply | ground and substrate |
 | VOUT | output | regulated 1.2 V, drains of both pass devices and the bleed sink |
 | VSNS | input | feedback sense, joined to VOUT at the load |
-| VREF | input | 1.2 V reference, gate load only |
+| VREF | input | 1.2 V reference, gate load only once the bias is present (before that it charges 6.4 pF of the replica amplifier) |
 | IBIAS | input | 2 uA bias current, sunk by the IP |
 | FORCE_2ST | input | 1.2 V logic, test only, holds two-stage mode, tied to GND in normal use |
 | FORCE_FVF | input | 1.2 V logic, test only, holds FVF mode, tied to GND in normal use |
@@ -132,7 +134,7 @@ make test   # what CI runs: own tests, make layout, then signoff run on every co
 | benches/blocks/ | a short testbench for each block |
 | layout/ | one KLayout script per drawn block, the picture script and the finger merge |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| tests/ | own tests (tests/run), with our test inputs in tests/cases/ and outside files in tests/fixtures/ |
+| tests/ | own tests, a pytest suite, with our test inputs in tests/cases/ and outside files in tests/fixtures/ |
 | doc/ | the design as built, the design review, and a note on each design failure (doc/failures/) |
 
 ## Notes

@@ -5,11 +5,12 @@ This note records how the first transistor-level circuit differs from the plan t
 ## Control stage (ldo_fvf)
 
 - Mc1 is four LV PMOS units of 2 um by 4 um at gm/I near 6, not 10. The slew of x against VOUT is I_C / C_M, and for a fixed damping C_M scales with gm_c, so the lower gm/I lets x slew about twice as fast for the same loop.
-- C_M is 7.1 pF from x to VOUT, so every loop crosses the Tian probe. With the 25 uA bleed, M_SUB carries about 35 uA at zero load.
+- C_M is 7.1 pF from x to VOUT, so every loop crosses the Tian probe. With the 33 uA bleed, M_SUB carries about 43 uA at zero load.
+- The fold sink is 22 uA and the x load 12 uA, so I_C is still 10 uA. They were 30 and 20 uA. Because I_C is their difference, both shrank by 8 uA with gm_c and the control loop unchanged, and the 8 uA went to the bleed, where M_SUB's higher idle current brings the rising trip about 8 ns sooner on a step (note on the undershoot's margin). The fold cascode shrank with I_F, to 12 um, so that x keeps 0.2 V above the fold at 20 mA.
 - A zero resistor in series with C_M holds the margin at light load. It is 6 kohm in FVF mode, where its zero sits beside the output pole. A PMOS switch leaves 2 kohm in two-stage mode, because there the pass devices' gm of tens of mS would lift the loop above unity near 100 MHz, and 2 pF across that part shorts it above 40 MHz. The lowest margins in the whole signoff run are 54.7 degrees at 0 mA and 56.5 degrees at 0.9 I_dn in two-stage mode (fast_hot, 100 pF). A larger resistor delays x behind VOUT through the gate capacitance on x and cost undershoot.
 - The replica is a quarter-scale FVF: quarter copies of the fold sink, the x load and the cascode, and a small replica pass device (20 um) that closes its loop, with 0.6 pF from xr to vrep. Mc2 then carries exactly the same fold difference (I_FA - I_F) / 4 as each Mc1 unit, so VOUT does not depend on how well a lone current source matches that difference. Because that difference is a third of I_FA, the copies' mismatch reaches VOUT three times over, so the fold sink copy and the x load copy are each two devices in series at the main devices' length, with four times the area of a single quarter copy.
 - The replica amplifier is a single stage: an HV NMOS pair (2 um by 8 um) at 0.25 uA a side, 400 kohm from each source to one shared tail, a wide PMOS mirror (40 um by 8 um), 6.4 pF from o1 to ground and an NMOS follower to vctrl. With one tail its mismatch is common mode. Two separate tails with the resistor between the sources had set about 80% of the VOUT variance (scratch sensitivity run at tt). The loop crosses at 14 to 28 kHz with 85 to 88 degrees (`signoff sim` of stab_replica at each corner). A faster replica loop copies the replica's own supply ripple onto vctrl at 100 kHz and cost 5 to 7 dB of rejection. vctrl carries 8 pF.
-- Two-stage units. In two-stage mode four small LV PMOS switches join the sources of three more Mc1 units to VSNS, and an NMOS switch joins a sink of three quarters of I_FA - I_F, so gm_c rises by 1.75 at the same density and vctrl does not move. The regulator's GBW, and so its rejection at 100 kHz and the slew of x, rise with it. Four units held only about 49 degrees at 0.9 I_dn in two-stage mode at fast_hot and 100 pF, and three cost about 2.5 dB of rejection (21.4 dB at slow_cold in the whole signoff run). The sink's switch sits on its drain side, because a foot switch kicked nbias through the gate capacitance of the switched devices. The units' switches sit on their sources, so the units' drains stay on the fold: with a drain switch they floated up to VSNS in FVF mode and dumped that charge into the fold at the mode change, which lifted x and VOUT fell (see the note on the handover with mismatch). Their gates hang on vctrl, which 8 pF holds. The control current rises from about 8 to 14 uA in two-stage mode.
+- Two-stage units. In two-stage mode four small LV PMOS switches, driven between 0 and VSNS by an HV inverter of en, join the sources of three more Mc1 units to VSNS, and an NMOS switch joins a sink of three quarters of I_FA - I_F, so gm_c rises by 1.75 at the same density and vctrl does not move. The regulator's GBW, and so its rejection at 100 kHz and the slew of x, rise with it. Four units held only about 49 degrees at 0.9 I_dn in two-stage mode at fast_hot and 100 pF, and three cost about 2.5 dB of rejection (21.4 dB at slow_cold in the whole signoff run). The sink's switch sits on its drain side, because a foot switch kicked nbias through the gate capacitance of the switched devices. The units' switches sit on their sources, so the units' drains stay on the fold: with a drain switch they floated up to VSNS in FVF mode and dumped that charge into the fold at the mode change, which lifted x and VOUT fell (see the note on the handover with mismatch). Their gates hang on vctrl, which 8 pF holds. The control current rises from about 8 to 14 uA in two-stage mode.
 - The two-stage sink is a mirror of Mc3, a copy of Mc2 at Mc2's gate and source, scaled by three. It follows the fold difference over the corners, where an nbias copy did not, and Mc3 runs in both modes (2.1 uA) so that the sink is ready at the mode change. Its gate c3 carries 2.9 pF of MIM to ground. When sink2 joins the fold, xmfa2 leaves triode and its gate charge kicked c3 up, so the sink overshot and VOUT rose about 40 mV at fast_hot. With the capacitor, `signoff sim signoff/ldo.toml handover --corner fast_hot` reads 35.0 mV with the drawn ldo_fvf (40.8 mV on the schematic without it).
 
 ## Second stage (ldo_stage2)
@@ -28,7 +29,17 @@ This note records how the first transistor-level circuit differs from the plan t
 
 ## Bias and quiescent current
 
-- The bleed is 25 uA (was 10). The quiescent current is 72 to 76 uA at 1.8 V over the corners (`signoff sim` of iq at each corner, before K became 12.5), and 73.8 uA at tt in the whole signoff run, against 80 uA. The shared amplifier tail saves 0.5 uA and Mc3 adds 2.1 uA, and `signoff sim` of iq then reads 75.42 uA at tt.
+- The bleed was 25 uA (first 10) and is now 33 uA, paid for by the smaller fold and x load. The quiescent current is 72 to 76 uA at 1.8 V over the corners (`signoff sim` of iq at each corner, before K became 12.5), and 73.8 uA at tt in the whole signoff run, against 80 uA. The shared amplifier tail saves 0.5 uA and Mc3 adds 2.1 uA, and `signoff sim` of iq then reads 75.42 uA at tt.
+
+## Power-up
+
+- ldo_bias makes a bias-good, bgood, that is low until half a pbias unit outpulls a weak always-on pull-down (0.09 to 0.26 uA). While it is low, HV PMOS switches hold x, mg and the replica's gate xr at VIN and the comparator's det at VIN, so the regulator neither charges VOUT toward VIN during a fast VIN ramp nor powers up in two-stage mode, and with IBIAS missing VOUT stays low (notes on the power-up overvoltage and the thin-oxide switches). 0.2 pF keeps bgood low against the PMOS gates over VIN's wells during a ramp.
+- While bgood is low, o1 is preset to VREF, within about 0.15 V of where it settles, so the replica loop starts near its final state instead of slewing 6.4 pF at 0.5 uA.
+- The stress bench runs VIN ramps of 1 and 10 us, VREF held low for 50 us and IBIAS missing, and prints the largest voltage across any pair of terminals of every sg13_lv device in the simulated netlist.
+
+## Routes between the blocks
+
+- cir/ldo_routes.sp puts estimated route capacitance on x, mg, isns, en, enb, bgood and the bias nets until the top level is drawn. cir/ldo.sp and the benches that wire the blocks themselves (step_up, stab_replica) instantiate it.
 
 ## Operating point
 
