@@ -39,7 +39,8 @@ module ldo_model (
   real stage2_offset;          // A, I_off
   real keeper;                 // A, mg's idle sink
   real mg_cap;                 // F, effective, from the takeover time
-  real kick;                   // A, x's charging current just after the mode rises
+  real kick_trip;              // A, x's charging current just after the mode rises, M_SUB at the rising trip
+  real kick;                   // A, the same with M_SUB at twice the entry current of stage 2
   real kick_time;              // s
   real trip_up, trip_dn;       // A, pass current
   real delay_up, delay_dn;     // s
@@ -54,6 +55,7 @@ module ldo_model (
   real vout_state;
   bit  mode_state;
   real mode_since;             // s, time of the last rise of the mode
+  real kick_since;             // A, the kick of that rise
   real pending_since;          // s, time since the comparator has asked for the other mode
   bit  pending;
 
@@ -78,6 +80,14 @@ module ldo_model (
     return ctrl_ispec[m] * softplus_squared((vsense - vref - ctrl_von[m]) / ctrl_slope[m] / (2.0 * thermal));
   endfunction
 
+  // The kick grows with the M_SUB current at the mode change, straight through the two measured points.
+  function automatic real kick_at(real sub);
+    real entry, share;
+    entry = stage2_offset / stage2_gain;
+    share = (sub - trip_up) / (2.0 * entry - trip_up);
+    return (share < 0.0) ? kick_trip : kick_trip + share * (kick - kick_trip);
+  endfunction
+
   function automatic real diode_current(real vsg);
     return channel(main_ispec, main_vth, main_slope, main_theta, vsg, vsg) / main_ratio;
   endfunction
@@ -88,7 +98,7 @@ module ldo_model (
   real i_miller;
   real i_diode, i_sink, i_offset;
   real i_bleed, i_ground;
-  real gain_ground;
+  real own_2st, gain_ground;
   real request_2st;
 
   always_comb begin
@@ -100,7 +110,7 @@ module ldo_model (
     i_ctrl   = ibias_ok ? control_current(mode_state, vout_state) : 0.0;
     v_settle = vref + offset[mode_state] + reg_x[mode_state] * (x - x_zero[mode_state]);
     i_fold   = ibias_ok ? control_current(mode_state, v_settle) : 0.0;
-    i_kick   = mode_state ? kick * $exp(-(now - mode_since) / kick_time) : 0.0;
+    i_kick   = mode_state ? kick_since * $exp(-(now - mode_since) / kick_time) : 0.0;
     i_x      = i_ctrl - i_fold + i_kick;
     if (i_x > x_charge_max[mode_state]) i_x = x_charge_max[mode_state];
 
@@ -113,10 +123,11 @@ module ldo_model (
 
     i_bleed  = ibias_ok ? bleed : 0.0;
 
-    // Ground current: the zero-load current of the mode, which in two-stage mode grows with the pass current
-    gain_ground = (ground_full - iq[1]) / (20e-3 + bleed + control_current(1, vref + offset[1]));
+    // Ground current: the zero-load current of the mode, which in two-stage mode grows with the load
+    own_2st     = bleed + control_current(1, vref + offset[1]);
+    gain_ground = (ground_full - iq[1]) / 20e-3;
     i_ground = !ibias_ok ? 0.0
-             : mode_state ? iq[1] - bleed - control_current(1, vref + offset[1]) + gain_ground * i_pass
+             : mode_state ? iq[1] - own_2st + gain_ground * (i_pass - own_2st)
              : iq[0] - bleed - control_current(0, vref + offset[0]);
 
     request_2st = force_2st ? 1.0 : force_fvf ? 0.0 : (i_pass > (mode_state ? trip_dn : trip_up)) ? 1.0 : 0.0;
@@ -127,23 +138,34 @@ module ldo_model (
   assign mode = mode_state;
 
   // INITIAL STATE
-  // Zero load in FVF mode, with mg where Mpd carries the keeper's current.
+  // Settled at zero load in FVF mode: mg where Mpd carries the keeper's current, and x where the pass
+  // devices carry the output's own load at the output that the loop settles to.
   task automatic rest();
-    real low, high, middle;
-    thermal    = BOLTZMANN_OVER_Q * (temperature + 273.15);
-    x          = ibias_ok ? x_zero[0] : vin;
-    vout_state = ibias_ok ? vref + offset[0] : 0.0;
-    miller_v   = x - vout_state;
+    real low, high, middle, settle, idle;
+    thermal = BOLTZMANN_OVER_Q * (temperature + 273.15);
     low = 0.0;
     high = vin;
     repeat (60) begin
       middle = 0.5 * (low + high);
       if (diode_current(middle) > keeper) high = middle; else low = middle;
     end
-    vsg_main   = ibias_ok ? low : 0.0;
+    vsg_main = ibias_ok ? low : 0.0;
+    low = 0.0;
+    high = vin;
+    repeat (60) begin
+      middle = 0.5 * (low + high);
+      settle = vref + offset[0] + reg_x[0] * (middle - x_zero[0]);
+      idle = channel(main_ispec, main_vth, main_slope, main_theta, vsg_main, vin - settle);
+      if (channel(sub_ispec, sub_vth, sub_slope, sub_theta, vin - middle, vin - settle) + idle
+          > bleed + control_current(0, settle) + iload) low = middle; else high = middle;
+    end
+    x          = ibias_ok ? low : vin;
+    vout_state = ibias_ok ? vref + offset[0] + reg_x[0] * (x - x_zero[0]) : 0.0;
+    miller_v   = x - vout_state;
     mode_state = 0;
     pending    = 0;
     mode_since = 0.0;
+    kick_since = 0.0;
   endtask
 
   // INTEGRATION
@@ -186,7 +208,10 @@ module ldo_model (
           if (now - pending_since >= (mode_state ? delay_dn : delay_up)) begin
             mode_state = !mode_state;
             pending = 0;
-            if (mode_state) mode_since = now;
+            if (mode_state) begin
+              mode_since = now;
+              kick_since = kick_at(i_sub);
+            end
           end
         end else begin
           pending = 0;

@@ -131,6 +131,7 @@ module ldo_model_tb;
     model.stage2_offset = given("stage2_offset_ua", 1e-6);
     model.keeper       = given("keeper_na", 1e-9);
     model.mg_cap       = given("mg_cap_pf", 1e-12);
+    model.kick_trip    = given("kick_trip_ua", 1e-6);
     model.kick         = given("kick_ua", 1e-6);
     model.kick_time    = given("kick_ns", 1e-9);
     model.trip_up      = given("trip_up_ma", 1e-3);
@@ -148,10 +149,14 @@ module ldo_model_tb;
   // STIMULUS FILE
   // time_ns name value, one a line. vin (V), vref (V) and load_ma run linearly from point to point;
   // ibias, force_2st and force_fvf (0 or 1) step at their times. Every input needs a point at 0 ns.
+  // The points are kept in flat queues, each input's points together, because an array of queues
+  // (or of classes that hold them) shares one queue in this simulator.
   localparam int INPUTS = 6;
   string input_names[INPUTS] = '{"vin", "vref", "load_ma", "ibias", "force_2st", "force_fvf"};
-  real   point_time[INPUTS][$];
-  real   point_value[INPUTS][$];
+  real   point_time[$];
+  real   point_value[$];
+  int    first_point[INPUTS];
+  int    last_point[INPUTS];
   int    next_point[INPUTS];
 
   task automatic read_stimulus(string path);
@@ -161,6 +166,9 @@ module ldo_model_tb;
     real time_ns, value;
     string line;
     string words[$];
+    int  read_input[$];
+    real read_time[$];
+    real read_value[$];
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "stimulus file %s can't be opened", path);
     while ($fgets(line, file) != 0) begin
@@ -172,29 +180,36 @@ module ldo_model_tb;
       which = -1;
       foreach (input_names[index]) if (input_names[index] == words[1]) which = index;
       if (which < 0) $fatal(1, "%s line %0d: no input is named %s", path, line_number, words[1]);
-      if (point_time[which].size() > 0 && time_ns < point_time[which][$])
-        $fatal(1, "%s line %0d: %s goes back in time", path, line_number, words[1]);
       if (which >= 3 && value != 0.0 && value != 1.0) $fatal(1, "%s line %0d: %s must be 0 or 1", path, line_number, words[1]);
-      point_time[which].push_back(time_ns);
-      point_value[which].push_back(value);
+      read_input.push_back(which);
+      read_time.push_back(time_ns);
+      read_value.push_back(value);
     end
     $fclose(file);
-    foreach (input_names[index]) begin
-      if (point_time[index].size() == 0 || point_time[index][0] != 0.0)
-        $fatal(1, "stimulus file %s has no point at 0 ns for %s", path, input_names[index]);
-      next_point[index] = 0;
+    for (int input_index = 0; input_index < INPUTS; input_index++) begin
+      first_point[input_index] = point_time.size();
+      foreach (read_input[index]) begin
+        if (read_input[index] != input_index) continue;
+        if (point_time.size() > first_point[input_index] && read_time[index] < point_time[$])
+          $fatal(1, "stimulus file %s: %s goes back in time", path, input_names[input_index]);
+        point_time.push_back(read_time[index]);
+        point_value.push_back(read_value[index]);
+      end
+      last_point[input_index] = point_time.size() - 1;
+      next_point[input_index] = first_point[input_index];
+      if (last_point[input_index] < first_point[input_index] || point_time[first_point[input_index]] != 0.0)
+        $fatal(1, "stimulus file %s has no point at 0 ns for %s", path, input_names[input_index]);
     end
   endtask
 
   function automatic real input_at(int which, real time_ns);
     int index;
     real share;
-    while (next_point[which] + 1 < point_time[which].size() && point_time[which][next_point[which] + 1] <= time_ns)
-      next_point[which]++;
+    while (next_point[which] < last_point[which] && point_time[next_point[which] + 1] <= time_ns) next_point[which]++;
     index = next_point[which];
-    if (which >= 3 || index + 1 >= point_time[which].size()) return point_value[which][index];
-    share = (time_ns - point_time[which][index]) / (point_time[which][index + 1] - point_time[which][index]);
-    return point_value[which][index] + share * (point_value[which][index + 1] - point_value[which][index]);
+    if (which >= 3 || index == last_point[which]) return point_value[index];
+    share = (time_ns - point_time[index]) / (point_time[index + 1] - point_time[index]);
+    return point_value[index] + share * (point_value[index + 1] - point_value[index]);
   endfunction
 
   task automatic apply_inputs(real time_ns);

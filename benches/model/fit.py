@@ -134,3 +134,39 @@ def settle_integral(drive, diode, start, stop, points=2000):
     if not stop > start or np.any(net <= 0):
         raise FitError("the drive does not carry the node from start to stop")
     return float(np.trapezoid(1 / net, voltages))
+
+
+# RECORDS
+
+def ramp_level(time, start, stop, low, high):
+    """Level of a linear ramp from low at start to high at stop, at a time within it."""
+    if not start <= time <= stop:
+        raise FitError(f"{time:g} s lies outside the ramp from {start:g} to {stop:g} s")
+    return low + (time - start) / (stop - start) * (high - low)
+
+
+def kick(t, charge, start, settle=5e-9, fitted=150e-9, span=300e-9):
+    """Amplitude at start and time constant of the current that charges x after the mode rises.
+
+    The excess is taken over the lowest current from settle to span after start, and fitted from settle to
+    fitted, because the first few ns hold the switching spikes.
+    """
+    t, charge = np.asarray(t, float), np.asarray(charge, float)
+    if not (t[0] <= start and start + span <= t[-1]):
+        raise FitError("the record does not cover the span after the mode rose")
+    later = (t >= start + settle) & (t <= start + span)
+    window = (t >= start + settle) & (t <= start + fitted)
+    if later.sum() < 3 or window.sum() < 3:
+        raise FitError("the record holds too few points after the mode rose")
+    return decay(t[window] - start, charge[window] - charge[later].min())
+
+
+def first_rise(t, y, level, after):
+    """Time of the first rising crossing of level by y after a time."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    for index in range(len(t) - 1):
+        if t[index + 1] > after and y[index] < level <= y[index + 1]:
+            crossing = t[index] + (level - y[index]) / (y[index + 1] - y[index]) * (t[index + 1] - t[index])
+            if crossing > after:
+                return float(crossing)
+    raise FitError(f"the record never rises through {level:g} after {after:g} s")

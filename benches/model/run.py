@@ -269,18 +269,16 @@ cmode MODE 0 100f
     plot = decks.raw("comparator")
     t, en, isns = vector(plot, "time"), vector(plot, "v(en)"), vector(plot, "v(isns)")
     half = vdd / 2
-    up = [time for time in measure.crossings(t, en, half, 1) if 2e-6 < time < 22e-6]
-    down = [time for time in measure.crossings(t, en, half, -1) if 24e-6 < time < 44e-6]
-    fast_up = [time for time in measure.crossings(t, en, half, 1) if 48e-6 < time < 50e-6]
-    fast_down = [time for time in measure.crossings(t, en, half, -1) if 50e-6 < time < 52e-6]
-    if not (up and down and fast_up and fast_down):
+    up, down = fit.first_rise(t, en, half, 2e-6), fit.first_rise(t, -en, -half, 24e-6)
+    fast_up, fast_down = fit.first_rise(t, en, half, 48e-6), fit.first_rise(t, -en, -half, 50e-6)
+    if not (up < 22e-6 and down < 44e-6 and fast_up < 50e-6):
         raise BenchError("the comparator missed a trip on the ramps of isns")
-    trip_up = 0.5e-6 + (up[0] - 2e-6) / 20e-6 * 5.5e-6
-    trip_dn = 6e-6 - (down[0] - 24e-6) / 20e-6 * 5.5e-6
+    trip_up = fit.ramp_level(up, 2e-6, 22e-6, 0.5e-6, 6e-6)
+    trip_dn = fit.ramp_level(down, 24e-6, 44e-6, 6e-6, 0.5e-6)
     return {"trip_up_isns_ua": trip_up * 1e6, "trip_dn_isns_ua": trip_dn * 1e6,
-            "isns_up_v": measure.value_at(t, isns, up[0]), "isns_dn_v": measure.value_at(t, isns, down[0]),
-            "cmp_delay_up_ns": (fast_up[0] - 48e-6 - (trip_up - 1e-6) / 19e-6 * 100e-9) * 1e9,
-            "cmp_delay_dn_ns": (fast_down[0] - 50e-6 - (20e-6 - trip_dn) / 19.8e-6 * 100e-9) * 1e9}
+            "isns_up_v": measure.value_at(t, isns, up), "isns_dn_v": measure.value_at(t, isns, down),
+            "cmp_delay_up_ns": (fast_up - 48e-6 - (trip_up - 1e-6) / 19e-6 * 100e-9) * 1e9,
+            "cmp_delay_dn_ns": (fast_down - 50e-6 - (20e-6 - trip_dn) / 19.8e-6 * 100e-9) * 1e9}
 
 
 # PASS DEVICES: CURRENT AGAINST GATE, MIRROR AND SENSE RATIOS
@@ -410,6 +408,7 @@ def handover(decks, vout, figures, thermal):
     main[0] *= 1e-3
     entry = figures["entry_sub_ma"] * 1e-3
     x = vdd - fit.gate_for_current(2 * entry, *sub, vdd - vout, thermal)
+    x_trip = vdd - fit.gate_for_current(figures["trip_up_ma"] * 1e-3, *sub, vdd - vout, thermal)
     parts = [decks.instance("xbias", "ldo_bias", VIN="VIN", GND="0", IBIAS="IBIAS", VOUT="VOUT", nbias="nbias",
                             pbias="pbias", vcasn="vcasn"),
              decks.instance("xfvf", "ldo_fvf", VIN="VIN", GND="0", VOUT="VOUT", VSNS="VSNS", VREF="VREF", x="x", en="en",
@@ -420,7 +419,8 @@ def handover(decks, vout, figures, thermal):
                             FORCE_2ST="0", FORCE_FVF="FORCE_FVF", en="en", enb="enb", MODE="MODE"),
              decks.instance("xpass", "ldo_pass", VIN="VIN", GND="0", VOUT="VOUT", VMAIN="VMAIN", x="x", mg="mg",
                             isns="isns")]
-    # x is held where M_SUB carries twice the entry current, and FORCE_FVF lets the comparator go at 2 us.
+    # x is held where M_SUB carries twice the entry current, then where it carries the rising trip current,
+    # and FORCE_FVF lets the comparator go at 2 us.
     body = f"""
 vin VIN 0 dc {vdd}
 ibias VIN IBIAS dc 2u
@@ -435,30 +435,19 @@ vforce FORCE_FVF 0 pwl(0 {FORCE_HIGH} 2u {FORCE_HIGH} 2.001u 0)
 cmode MODE 0 100f
 """
     saved = "i(vx) i(vmain) v(en)"
-    commands = [f"save {saved}", "tran 0.2n 2.4u 0 0.2n", f"write handover.raw {saved}"]
-    decks.run("handover", "Mode change with x and the output held", body + control(commands, [("handover", saved)]))
+    commands = [f"save {saved}", "tran 0.2n 2.4u 0 0.2n", f"write handover.raw {saved}",
+                f"alter vx dc = {x_trip:.5f}", "tran 0.2n 2.4u 0 0.2n", f"write handover_trip.raw {saved}"]
+    writes = [("handover", saved), ("handover_trip", saved)]
+    decks.run("handover", "Mode change with x and the output held", body + control(commands, writes))
 
     plot = decks.raw("handover")
     t, charge, main_current, en = (vector(plot, key) for key in ("time", "i(vx)", "i(vmain)", "v(en)"))
-    rises = [time for time in measure.crossings(t, en, vdd / 2, 1) if time > 2e-6]
-    if not rises:
-        raise BenchError("the mode never rose after FORCE_FVF fell")
-    start = rises[0]
-    if t[-1] < start + 300e-9:
-        raise BenchError("the record ends less than 300 ns after the mode rose")
-
-    # Kick: the charging current of x above its lowest level from 5 to 300 ns after the rise, fitted from
-    # 5 to 150 ns. The first 5 ns hold the switching spikes.
-    _, after = measure.window(t, charge, start + 5e-9, start + 300e-9)
-    floor = float(after.min())
-    times, values = measure.window(t, charge, start + 5e-9, start + 150e-9)
-    kick, kick_time = fit.decay(times - start, values - floor)
-
-    # Takeover: from the mode's rise until M_MAIN carries the entry current
-    taken = [time for time in measure.crossings(t, main_current, entry, 1) if time > start]
-    if not taken:
-        raise BenchError("M_MAIN never reached the entry current after the mode rose")
-    takeover = taken[0] - start
+    start = fit.first_rise(t, en, vdd / 2, 2e-6)
+    kick, kick_time = fit.kick(t, charge, start)
+    takeover = fit.first_rise(t, main_current, entry, start) - start
+    plot = decks.raw("handover_trip")
+    t, charge, en = (vector(plot, key) for key in ("time", "i(vx)", "v(en)"))
+    kick_trip, _ = fit.kick(t, charge, fit.first_rise(t, en, vdd / 2, 2e-6))
 
     # The model's mg node moves from its idle level to the entry current under the same drive
     keeper = figures["keeper_na"] * 1e-9
@@ -470,7 +459,7 @@ cmode MODE 0 100f
     idle = fit.gate_for_current(keeper * ratio, *main, None, thermal)
     entered = fit.gate_for_current(entry, *main, vdd - vout, thermal)
     mg_cap = takeover / fit.settle_integral(drive, diode, idle, entered)
-    return {"kick_ua": kick * 1e6, "kick_ns": kick_time * 1e9, "takeover_ns": takeover * 1e9, "mg_cap_pf": mg_cap * 1e12}
+    return {"kick_trip_ua": kick_trip * 1e6, "kick_ua": kick * 1e6, "kick_ns": kick_time * 1e9, "takeover_ns": takeover * 1e9, "mg_cap_pf": mg_cap * 1e12}
 
 
 # STEP: TRANSISTORS
@@ -509,7 +498,7 @@ PARAMETERS = ["temperature_c", "bleed_ua", "offset_fvf_mv", "offset_2st_mv", "x_
               "ctrl_ispec_2st_ua", "ctrl_von_2st_mv", "ctrl_slope_2st", "x_charge_max_fvf_ua", "x_charge_max_2st_ua",
               "miller_pf", "zero_fvf_kohm", "zero_2st_kohm", "x_cap_pf", "sub_ispec_ma", "sub_vth_v", "sub_slope",
               "sub_theta_per_v", "main_ispec_ma", "main_vth_v", "main_slope", "main_theta_per_v", "main_ratio",
-              "stage2_gain", "stage2_offset_ua", "keeper_na", "mg_cap_pf", "kick_ua", "kick_ns", "trip_up_ma",
+              "stage2_gain", "stage2_offset_ua", "keeper_na", "mg_cap_pf", "kick_trip_ua", "kick_ua", "kick_ns", "trip_up_ma",
               "trip_dn_ma", "cmp_delay_up_ns", "cmp_delay_dn_ns", "iq_fvf_ua", "iq_2st_ua", "ground_20ma_ua"]
 
 
