@@ -12,7 +12,7 @@ LAYOUT_SCRIPTS := $(filter-out layout/view.py layout/merge_fingers.py,$(wildcard
 GDS := $(patsubst layout/%.py,build/layout/%.gds,$(LAYOUT_SCRIPTS))
 MERGED := build/merged/ldo_pass.spice
 
-.PHONY: all blocks layout layout-pictures test corners mismatch-handover
+.PHONY: all blocks layout layout-pictures test corners mismatch-handover model
 
 # MAIN JOB AT TYPICAL
 all:
@@ -25,6 +25,12 @@ all:
 
 blocks:
 	$(SIGNOFF) sim $(CONFIG) $(BLOCK_BENCHES) --corner tt
+
+# REAL-NUMBER MODEL
+# The model's own tests in Verilator, then its bench against the transistors at tt.
+model:
+	python3 -m pytest -q -p no:cacheprovider tests/test_model.py
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
 # LAYOUT
 # One script per drawn block. The GDS stays in build/ and is never committed.

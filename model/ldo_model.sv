@@ -63,7 +63,7 @@ module ldo_model (
   real thermal;
 
   // DEVICE EQUATIONS
-  // EKV channel current with mobility reduction. Source and bulk at VIN.
+  // EKV channel current with mobility reduction, source and bulk at VIN. Its drain term sets the dropout.
   function automatic real softplus_squared(real z);
     if (z > 40.0) return z * z;
     return $ln(1.0 + $exp(z)) ** 2;
@@ -99,14 +99,14 @@ module ldo_model (
   real i_diode, i_sink, i_offset;
   real i_bleed, i_ground;
   real own_2st, gain_ground;
-  real request_2st;
+  bit  request_2st;
 
   always_comb begin
     i_sub   = ibias_ok ? channel(sub_ispec, sub_vth, sub_slope, sub_theta, vin - x, vin - vout_state) : 0.0;
     i_main  = ibias_ok ? channel(main_ispec, main_vth, main_slope, main_theta, vsg_main, vin - vout_state) : 0.0;
     i_pass  = i_sub + i_main;
 
-    // Control stage: Mc1 against the fold difference, which the DC sweeps give as the output the loop settles to at this x
+    // Control stage: Mc1 against the fold difference, given by the output that the loop settles to at this x
     i_ctrl   = ibias_ok ? control_current(mode_state, vout_state) : 0.0;
     v_settle = vref + offset[mode_state] + reg_x[mode_state] * (x - x_zero[mode_state]);
     i_fold   = ibias_ok ? control_current(mode_state, v_settle) : 0.0;
@@ -130,7 +130,7 @@ module ldo_model (
              : mode_state ? iq[1] - own_2st + gain_ground * (i_pass - own_2st)
              : iq[0] - bleed - control_current(0, vref + offset[0]);
 
-    request_2st = force_2st ? 1.0 : force_fvf ? 0.0 : (i_pass > (mode_state ? trip_dn : trip_up)) ? 1.0 : 0.0;
+    request_2st = force_2st || (!force_fvf && i_pass > (mode_state ? trip_dn : trip_up));
   end
 
   assign vout = vout_state;
@@ -200,7 +200,7 @@ module ldo_model (
         if (vout_state < 0.0) vout_state = 0.0;
 
         // Mode comparator: a request must stand for the whole delay before the mode follows it
-        if ((request_2st > 0.5) != mode_state) begin
+        if (request_2st != mode_state) begin
           if (!pending) begin
             pending = 1;
             pending_since = now;

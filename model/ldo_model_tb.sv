@@ -142,7 +142,8 @@ module ldo_model_tb;
     model.iq[1]        = given("iq_2st_ua", 1e-6);
     model.ground_full  = given("ground_20ma_ua", 1e-6);
     foreach (parameters[name]) begin
-      if (!used.exists(name)) $fatal(1, "parameter file %s names %s, which the model does not use", parameter_file, name);
+      if (!used.exists(name))
+        $fatal(1, "parameter file %s names %s, which the model does not use", parameter_file, name);
     end
   endtask
 
@@ -180,7 +181,8 @@ module ldo_model_tb;
       which = -1;
       foreach (input_names[index]) if (input_names[index] == words[1]) which = index;
       if (which < 0) $fatal(1, "%s line %0d: no input is named %s", path, line_number, words[1]);
-      if (which >= 3 && value != 0.0 && value != 1.0) $fatal(1, "%s line %0d: %s must be 0 or 1", path, line_number, words[1]);
+      if (which >= 3 && value != 0.0 && value != 1.0)
+        $fatal(1, "%s line %0d: %s must be 0 or 1", path, line_number, words[1]);
       read_input.push_back(which);
       read_time.push_back(time_ns);
       read_value.push_back(value);

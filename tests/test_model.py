@@ -130,7 +130,8 @@ def test_dc_level_against_load(levels, case):
     for load_ma, stop_us in ((5, 30), (10, 40), (20, 50)):
         expected = settled_output(case, load_ma * 1e-3, True) - settled_output(case, 0, True)
         assert expected < -0.5e-3
-        assert mean(levels, "vout", stop_us - 1, stop_us) - zero == pytest.approx(expected, abs=0.15e-3), f"{load_ma} mA"
+        change = mean(levels, "vout", stop_us - 1, stop_us) - zero
+        assert change == pytest.approx(expected, abs=0.15e-3), f"{load_ma} mA"
 
 
 def test_quiescent_current_in_each_mode(levels, case):
@@ -247,6 +248,10 @@ def test_stimulus_faults_stop_the_run(binary, tmp_path):
         simulate(binary, tmp_path, stimulus, 100)
     with pytest.raises(model.ModelError, match="must be 0 or 1"):
         simulate(binary, tmp_path, quiet(ibias=[(0, 0.5)]), 100)
+
+
+def test_bench_writes_exactly_the_model_parameters(case):
+    assert sorted(run.PARAMETERS) == sorted(case)
 
 
 def test_parameter_files_in_python(tmp_path):

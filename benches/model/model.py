@@ -92,5 +92,6 @@ def run(binary, parameters, stimulus, trace, cload_pf, stop_ns, step_ps=10, trac
                f"+cload_pf={cload_pf}", f"+stop_ns={stop_ns}", f"+step_ps={step_ps}", f"+trace_ns={trace_ns}"]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
-        raise ModelError(f"the model stopped with exit code {done.returncode}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+        raise ModelError(f"the model stopped with exit code {done.returncode}:\n"
+                         f"{done.stdout[-2000:]}{done.stderr[-2000:]}")
     return read_trace(trace)

@@ -25,6 +25,19 @@ FIT_LIMIT = 0.25  # largest error of a channel fit, as a share of the current
 FULL_LOAD = 20e-3
 
 
+SUPPLIES = {"VIN": "VIN", "GND": "0"}
+BIASES = {"nbias": "nbias", "pbias": "pbias", "vcasn": "vcasn"}
+LEAF_NODES = {
+    "ldo_bias": {**SUPPLIES, **BIASES, "IBIAS": "IBIAS", "VOUT": "VOUT"},
+    "ldo_fvf": {**SUPPLIES, **BIASES, "VOUT": "VOUT", "VSNS": "VSNS", "VREF": "VREF", "x": "x", "en": "en",
+                "enb": "enb", "vamp": "vctrl", "vctrl": "vctrl"},
+    "ldo_stage2": {**SUPPLIES, "x": "x", "mg": "mg", "enb": "enb", "nbias": "nbias", "pbias": "pbias"},
+    "ldo_modecmp": {**SUPPLIES, "VOUT": "VOUT", "isns": "isns", "nbias": "nbias", "FORCE_2ST": "0", "FORCE_FVF": "0",
+                    "en": "en", "enb": "enb", "MODE": "MODE"},
+    "ldo_pass": {**SUPPLIES, "VOUT": "VOUT", "VMAIN": "VOUT", "x": "x", "mg": "mg", "isns": "isns"},
+}
+
+
 class BenchError(Exception):
     pass
 
@@ -70,6 +83,15 @@ class Decks:
             raise BenchError(f"{cell} has the ports {' '.join(ports)}; the bench connects {' '.join(nodes)}")
         return f"{name} {' '.join(nodes[port] for port in ports)} {cell}"
 
+    def leaves(self, *cells, **changes):
+        """Instance lines of the leaves, wired as in cir/ldo.sp unless a cell's changes name other nodes."""
+        lines = []
+        for cell in cells:
+            nodes = dict(LEAF_NODES[cell])
+            nodes.update(changes.get(cell, {}))
+            lines.append(self.instance(f"x{cell.removeprefix('ldo_')}", cell, **nodes))
+        return "\n".join(lines)
+
     def run(self, name, title, body, top=False):
         includes = [self.header, self.netlist]
         if top:
@@ -77,7 +99,8 @@ class Decks:
         text = "\n".join([title] + [f".include {path}" for path in includes] + [body.strip(), ".end", ""])
         (self.folder / f"{name}.sp").write_text(text)
         with open(self.folder / f"{name}.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=log,
+                                  stderr=subprocess.STDOUT)
         if done.returncode != 0:
             raise BenchError(f"ngspice stopped on {name}.sp with exit code {done.returncode}; see {name}.log")
         print(f"ran {name}.sp")
@@ -86,13 +109,8 @@ class Decks:
         return read_raw(self.folder / f"{name}.raw")
 
 
-def control(commands, writes):
-    """A .control section that writes each plot as ASCII."""
-    lines = [".control", "set filetype=ascii"] + commands + [".endc"]
-    for name, vectors in writes:
-        if f"write {name}.raw {vectors}" not in lines:
-            raise BenchError(f"the control section does not write {name}.raw")
-    return "\n".join(lines)
+def control(commands):
+    return "\n".join([".control", "set filetype=ascii"] + commands + [".endc"])
 
 
 def mode_of(plot, name, index=-1):
@@ -129,9 +147,8 @@ iload 0 reference dc 0
                 "tran 50n 10u", f"write iq_fvf.raw {saved}",
                 f"alter vforce_2st dc = {FORCE_HIGH}",
                 "tran 50n 10u", f"write iq_2st.raw {saved}"]
-    writes = [(name, saved) for name in ("regulator_fvf", "regulator_2st", "iq_fvf", "iq_2st")]
-    decks.run("regulator", "Regulator levels against load and quiescent current, each mode held", body + control(commands, writes),
-              top=True)
+    decks.run("regulator", "Regulator levels against load and quiescent current, each mode held",
+              body + control(commands), top=True)
 
     figures = {}
     for index, name in enumerate(("fvf", "2st")):
@@ -164,14 +181,7 @@ iload 0 reference dc 0
 
 def control_stage(decks, levels, thermal):
     vdd = decks.vdd
-    parts = [decks.instance("xbias", "ldo_bias", VIN="VIN", GND="0", IBIAS="IBIAS", VOUT="VOUT", nbias="nbias",
-                            pbias="pbias", vcasn="vcasn"),
-             decks.instance("xfvf", "ldo_fvf", VIN="VIN", GND="0", VOUT="VOUT", VSNS="VSNS", VREF="VREF", x="x", en="en",
-                            enb="enb", nbias="nbias", pbias="pbias", vcasn="vcasn", vamp="vctrl", vctrl="vctrl"),
-             decks.instance("xstage2", "ldo_stage2", VIN="VIN", GND="0", x="x", mg="mg", enb="enb", nbias="nbias",
-                            pbias="pbias"),
-             decks.instance("xpass", "ldo_pass", VIN="VIN", GND="0", VOUT="vpass", VMAIN="vpass", x="x", mg="mg",
-                            isns="isns")]
+    parts = decks.leaves("ldo_bias", "ldo_fvf", "ldo_stage2", "ldo_pass", ldo_pass={"VOUT": "vpass", "VMAIN": "vpass"})
     figures = {}
     for index, name in enumerate(("fvf", "2st")):
         vout = VREF + levels[f"offset_{name}_mv"] * 1e-3
@@ -189,16 +199,18 @@ vmg mg 0 dc {vdd}
 ven en 0 dc {vdd if index else 0}
 venb enb 0 dc {0 if index else vdd}
 visns isns 0 dc 0.6
-{chr(10).join(parts)}
+{parts}
 """
         # The sweep stops 0.4 V above the output, past the point where the cascode lets x charge at its largest current.
         sweep = "i(vx) i(vsns) i(vout)"
         small = "i(vx)"
-        commands = [f"save {sweep}", f"dc vsns {vout - 0.3:.4f} {vout + 0.4:.4f} 5m", f"write control_dc_{name}.raw {sweep}",
+        commands = [f"save {sweep}", f"dc vsns {vout - 0.3:.4f} {vout + 0.4:.4f} 5m",
+                    f"write control_dc_{name}.raw {sweep}",
                     f"alter vsns dc = {vout}", "ac dec 10 100k 10meg", f"write control_xx_{name}.raw {small}",
-                    "alter vx ac = 0", "alter vout ac = 1", "ac dec 10 100k 10meg", f"write control_xo_{name}.raw {small}"]
-        writes = [(f"control_dc_{name}", sweep), (f"control_xx_{name}", small), (f"control_xo_{name}", small)]
-        decks.run(f"control_{name}", f"Control stage in {name} mode, x and the output held", body + control(commands, writes))
+                    "alter vx ac = 0", "alter vout ac = 1", "ac dec 10 100k 10meg",
+                    f"write control_xo_{name}.raw {small}"]
+        decks.run(f"control_{name}", f"Control stage in {name} mode, x and the output held",
+                  body + control(commands))
 
         sweep_plot = decks.raw(f"control_dc_{name}")
         vsense = vector(sweep_plot, "v(v-sweep)")
@@ -242,10 +254,7 @@ visns isns 0 dc 0.6
 
 def comparator(decks):
     vdd = decks.vdd
-    parts = [decks.instance("xbias", "ldo_bias", VIN="VIN", GND="0", IBIAS="IBIAS", VOUT="VOUT", nbias="nbias",
-                            pbias="pbias", vcasn="vcasn"),
-             decks.instance("xcmp", "ldo_modecmp", VIN="VIN", GND="0", VOUT="VOUT", isns="isns", nbias="nbias",
-                            FORCE_2ST="0", FORCE_FVF="0", en="en", enb="enb", MODE="MODE")]
+    parts = decks.leaves("ldo_bias", "ldo_modecmp")
     # Slow ramps 0.5 to 6 uA and back over 20 us each for the trips, then 1 to 20 uA and 20 to 0.2 uA in
     # 100 ns for the delays, as the pass current rises and falls in the load steps.
     body = f"""
@@ -255,7 +264,7 @@ rbias VIN IBIAS 50meg
 vout VOUT 0 dc {VREF}
 iisns 0 isns pwl(0 0.5u 2u 0.5u 22u 6u 24u 6u 44u 0.5u 46u 0.5u 46.1u 1u 48u 1u 48.1u 20u 50u 20u 50.1u 0.2u 52u 0.2u)
 cisns isns 0 30f
-{chr(10).join(parts)}
+{parts}
 cen en 0 50f
 cenb enb 0 50f
 cmode MODE 0 100f
@@ -264,7 +273,7 @@ cmode MODE 0 100f
     saved = "v(en) v(isns)"
     commands = [f"save {saved}", "tran 20n 52u", f"write comparator.raw {saved}"]
     decks.run("comparator", "Mode comparator: trips on slow ramps of isns and delays on fast ones",
-              body + control(commands, [("comparator", saved)]))
+              body + control(commands))
 
     plot = decks.raw("comparator")
     t, en, isns = vector(plot, "time"), vector(plot, "v(en)"), vector(plot, "v(isns)")
@@ -285,7 +294,7 @@ cmode MODE 0 100f
 
 def pass_devices(decks, vout, sensing, thermal):
     vdd = decks.vdd
-    part = decks.instance("xpass", "ldo_pass", VIN="VIN", GND="0", VOUT="VOUT", VMAIN="VOUT", x="x", mg="mg", isns="isns")
+    part = decks.leaves("ldo_pass")
     body = f"""
 vin VIN 0 dc {vdd}
 vout VOUT 0 dc {vout}
@@ -306,8 +315,8 @@ visns isns 0 dc {sensing["isns_up_v"]}
                 f"dc vmg {vdd} 0 -10m", f"write pass_main_triode.raw {saved}",
                 f"alter vout dc = {vout}",
                 f"dc vmg {vdd} 0 -10m", f"write pass_main.raw {saved}"]
-    writes = [(name, saved) for name in ("pass_sub_up", "pass_sub_dn", "pass_sub_triode", "pass_main_triode", "pass_main")]
-    decks.run("pass", "Pass devices: current against gate voltage, with the sense copies", body + control(commands, writes))
+    decks.run("pass", "Pass devices: current against gate voltage, with the sense copies",
+              body + control(commands))
 
     figures = {}
     for device, saturated, gate in (("sub", "pass_sub_up", "x"), ("main", "pass_main", "mg")):
@@ -315,7 +324,8 @@ visns isns 0 dc {sensing["isns_up_v"]}
         for name, vsd in ((saturated, vdd - vout), (f"pass_{device}_triode", 0.1)):
             plot = decks.raw(name)
             gate_voltage = vector(plot, "v(v-sweep)")
-            points.append(np.column_stack([vdd - gate_voltage, np.full(gate_voltage.size, vsd), vector(plot, "i(vout)")]))
+            drain = np.full(gate_voltage.size, vsd)
+            points.append(np.column_stack([vdd - gate_voltage, drain, vector(plot, "i(vout)")]))
         table = np.vstack(points)
         # From 1 uA to 40 mA, which covers each device's share of the load at any gate drive the loop uses
         table = table[(table[:, 2] > 1e-6) & (table[:, 2] < 40e-3)]
@@ -352,12 +362,7 @@ def stage2(decks, vout, devices, thermal):
     sub[0] *= 1e-3
     main = [devices[f"main_{key}"] for key in ("ispec_ma", "vth_v", "slope", "theta_per_v")]
     main[0] *= 1e-3
-    parts = [decks.instance("xbias", "ldo_bias", VIN="VIN", GND="0", IBIAS="IBIAS", VOUT="VOUT", nbias="nbias",
-                            pbias="pbias", vcasn="vcasn"),
-             decks.instance("xstage2", "ldo_stage2", VIN="VIN", GND="0", x="x", mg="mg", enb="enb", nbias="nbias",
-                            pbias="pbias"),
-             decks.instance("xpass", "ldo_pass", VIN="VIN", GND="0", VOUT="VOUT", VMAIN="VOUT", x="x", mg="mg",
-                            isns="isns")]
+    parts = decks.leaves("ldo_bias", "ldo_stage2", "ldo_pass")
     # mg is held where M_MAIN carries half the full load, so the mirror and I_off stay saturated
     mg = vdd - fit.gate_for_current(FULL_LOAD / 2, *main, vdd - vout, thermal)
     x_high = vdd - fit.gate_for_current(10e-6, *sub, vdd - vout, thermal)
@@ -371,7 +376,7 @@ venb enb 0 dc 0
 vx x 0 dc {vdd}
 vmg mg 0 dc {mg:.4f}
 visns isns 0 dc 0.6
-{chr(10).join(parts)}
+{parts}
 """
     saved = "i(vmg)"
     commands = [f"save {saved}",
@@ -380,8 +385,8 @@ visns isns 0 dc 0.6
                 f"dc vx {x_high:.4f} {x_low:.4f} -5m", f"write stage2_off.raw {saved}",
                 f"alter vx dc = {vdd}", f"alter vmg dc = {vdd}",
                 "op", f"write stage2_keeper.raw {saved}"]
-    writes = [(name, saved) for name in ("stage2_on", "stage2_off", "stage2_keeper")]
-    decks.run("stage2", "Stage 2: sink current against the M_SUB current, with mg held", body + control(commands, writes))
+    decks.run("stage2", "Stage 2: sink current against the M_SUB current, with mg held",
+              body + control(commands))
 
     on, off = decks.raw("stage2_on"), decks.raw("stage2_off")
     x = vector(on, "v(v-sweep)")
@@ -409,16 +414,8 @@ def handover(decks, vout, figures, thermal):
     entry = figures["entry_sub_ma"] * 1e-3
     x = vdd - fit.gate_for_current(2 * entry, *sub, vdd - vout, thermal)
     x_trip = vdd - fit.gate_for_current(figures["trip_up_ma"] * 1e-3, *sub, vdd - vout, thermal)
-    parts = [decks.instance("xbias", "ldo_bias", VIN="VIN", GND="0", IBIAS="IBIAS", VOUT="VOUT", nbias="nbias",
-                            pbias="pbias", vcasn="vcasn"),
-             decks.instance("xfvf", "ldo_fvf", VIN="VIN", GND="0", VOUT="VOUT", VSNS="VSNS", VREF="VREF", x="x", en="en",
-                            enb="enb", nbias="nbias", pbias="pbias", vcasn="vcasn", vamp="vctrl", vctrl="vctrl"),
-             decks.instance("xstage2", "ldo_stage2", VIN="VIN", GND="0", x="x", mg="mg", enb="enb", nbias="nbias",
-                            pbias="pbias"),
-             decks.instance("xcmp", "ldo_modecmp", VIN="VIN", GND="0", VOUT="VOUT", isns="isns", nbias="nbias",
-                            FORCE_2ST="0", FORCE_FVF="FORCE_FVF", en="en", enb="enb", MODE="MODE"),
-             decks.instance("xpass", "ldo_pass", VIN="VIN", GND="0", VOUT="VOUT", VMAIN="VMAIN", x="x", mg="mg",
-                            isns="isns")]
+    parts = decks.leaves("ldo_bias", "ldo_fvf", "ldo_stage2", "ldo_modecmp", "ldo_pass",
+                         ldo_modecmp={"FORCE_FVF": "FORCE_FVF"}, ldo_pass={"VMAIN": "VMAIN"})
     # x is held where M_SUB carries twice the entry current, then where it carries the rising trip current,
     # and FORCE_FVF lets the comparator go at 2 us.
     body = f"""
@@ -431,14 +428,13 @@ vsns VSNS 0 dc {vout}
 vmain VMAIN 0 dc {vout}
 vx x 0 dc {x:.5f}
 vforce FORCE_FVF 0 pwl(0 {FORCE_HIGH} 2u {FORCE_HIGH} 2.001u 0)
-{chr(10).join(parts)}
+{parts}
 cmode MODE 0 100f
 """
     saved = "i(vx) i(vmain) v(en)"
     commands = [f"save {saved}", "tran 0.2n 2.4u 0 0.2n", f"write handover.raw {saved}",
                 f"alter vx dc = {x_trip:.5f}", "tran 0.2n 2.4u 0 0.2n", f"write handover_trip.raw {saved}"]
-    writes = [("handover", saved), ("handover_trip", saved)]
-    decks.run("handover", "Mode change with x and the output held", body + control(commands, writes))
+    decks.run("handover", "Mode change with x and the output held", body + control(commands))
 
     plot = decks.raw("handover")
     t, charge, main_current, en = (vector(plot, key) for key in ("time", "i(vx)", "i(vmain)", "v(en)"))
@@ -459,7 +455,8 @@ cmode MODE 0 100f
     idle = fit.gate_for_current(keeper * ratio, *main, None, thermal)
     entered = fit.gate_for_current(entry, *main, vdd - vout, thermal)
     mg_cap = takeover / fit.settle_integral(drive, diode, idle, entered)
-    return {"kick_trip_ua": kick_trip * 1e6, "kick_ua": kick * 1e6, "kick_ns": kick_time * 1e9, "takeover_ns": takeover * 1e9, "mg_cap_pf": mg_cap * 1e12}
+    return {"kick_trip_ua": kick_trip * 1e6, "kick_ua": kick * 1e6, "kick_ns": kick_time * 1e9,
+            "takeover_ns": takeover * 1e9, "mg_cap_pf": mg_cap * 1e12}
 
 
 # STEP: TRANSISTORS
@@ -480,7 +477,7 @@ iload 0 drive pwl(0 0 10u 0 11u 2m)
 """
     saved = "v(vout) v(mode) i(vload) i(vlref)"
     commands = [f"save {saved}", "tran 1n 12.5u 0 2n", f"write step.raw {saved}"]
-    decks.run("step", "Regulator load step from 0 to 20 mA with a 1 us edge", body + control(commands, [("step", saved)]),
+    decks.run("step", "Regulator load step from 0 to 20 mA with a 1 us edge", body + control(commands),
               top=True)
     plot = decks.raw("step")
     t, vout, load = vector(plot, "time"), vector(plot, "v(vout)"), vector(plot, "i(vload)")
@@ -494,12 +491,13 @@ iload 0 drive pwl(0 0 10u 0 11u 2m)
 # STEP: MODEL
 
 PARAMETERS = ["temperature_c", "bleed_ua", "offset_fvf_mv", "offset_2st_mv", "x_zero_fvf_v", "x_zero_2st_v",
-              "reg_x_fvf_mv_per_v", "reg_x_2st_mv_per_v", "ctrl_ispec_fvf_ua", "ctrl_von_fvf_mv", "ctrl_slope_fvf",
-              "ctrl_ispec_2st_ua", "ctrl_von_2st_mv", "ctrl_slope_2st", "x_charge_max_fvf_ua", "x_charge_max_2st_ua",
-              "miller_pf", "zero_fvf_kohm", "zero_2st_kohm", "x_cap_pf", "sub_ispec_ma", "sub_vth_v", "sub_slope",
-              "sub_theta_per_v", "main_ispec_ma", "main_vth_v", "main_slope", "main_theta_per_v", "main_ratio",
-              "stage2_gain", "stage2_offset_ua", "keeper_na", "mg_cap_pf", "kick_trip_ua", "kick_ua", "kick_ns", "trip_up_ma",
-              "trip_dn_ma", "cmp_delay_up_ns", "cmp_delay_dn_ns", "iq_fvf_ua", "iq_2st_ua", "ground_20ma_ua"]
+              "reg_x_fvf_mv_per_v", "reg_x_2st_mv_per_v", "ctrl_ispec_fvf_ua", "ctrl_von_fvf_mv",
+              "ctrl_slope_fvf", "ctrl_ispec_2st_ua", "ctrl_von_2st_mv", "ctrl_slope_2st", "x_charge_max_fvf_ua",
+              "x_charge_max_2st_ua", "miller_pf", "zero_fvf_kohm", "zero_2st_kohm", "x_cap_pf", "sub_ispec_ma",
+              "sub_vth_v", "sub_slope", "sub_theta_per_v", "main_ispec_ma", "main_vth_v", "main_slope",
+              "main_theta_per_v", "main_ratio", "stage2_gain", "stage2_offset_ua", "keeper_na", "mg_cap_pf",
+              "kick_trip_ua", "kick_ua", "kick_ns", "trip_up_ma", "trip_dn_ma", "cmp_delay_up_ns",
+              "cmp_delay_dn_ns", "iq_fvf_ua", "iq_2st_ua", "ground_20ma_ua"]
 
 
 def model_step(folder, parameters, vdd, t, load, edge):
