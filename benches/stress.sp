@@ -21,7 +21,7 @@ cmode MODE 0 100f
 set filetype=ascii
 * Every net on a terminal of an sg13_lv device, and VOUT. A net missing here fails the post. reset
 * drops the save list, so every case saves again.
-alias savenets save v(vout) v(vin) v(vsns) v(xldo.enb) v(xldo.vctrl) v(xldo.xfvf.c3) v(xldo.xfvf.fold) v(xldo.xfvf.foldr) v(xldo.xfvf.n3s) v(xldo.xfvf.s2) v(xldo.xfvf.sink2) v(xldo.xfvf.vrep)
+alias savenets save v(vout) v(vin) v(vsns) v(xldo.vctrl) v(xldo.xfvf.s2off) v(xldo.xfvf.c3) v(xldo.xfvf.fold) v(xldo.xfvf.foldr) v(xldo.xfvf.n3s) v(xldo.xfvf.s2) v(xldo.xfvf.sink2) v(xldo.xfvf.vrep)
 
 * CASES
 savenets

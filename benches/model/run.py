@@ -26,15 +26,16 @@ FULL_LOAD = 20e-3
 
 
 SUPPLIES = {"VIN": "VIN", "GND": "0"}
-BIASES = {"nbias": "nbias", "pbias": "pbias", "vcasn": "vcasn"}
+BIASES = {"nbias": "nbias", "pbias": "pbias", "vcasn": "vcasn", "bgood": "bgood"}
 LEAF_NODES = {
     "ldo_bias": {**SUPPLIES, **BIASES, "IBIAS": "IBIAS", "VOUT": "VOUT"},
     "ldo_fvf": {**SUPPLIES, **BIASES, "VOUT": "VOUT", "VSNS": "VSNS", "VREF": "VREF", "x": "x", "en": "en",
                 "enb": "enb", "vamp": "vctrl", "vctrl": "vctrl"},
-    "ldo_stage2": {**SUPPLIES, "x": "x", "mg": "mg", "enb": "enb", "nbias": "nbias", "pbias": "pbias"},
-    "ldo_modecmp": {**SUPPLIES, "VOUT": "VOUT", "isns": "isns", "nbias": "nbias", "FORCE_2ST": "0", "FORCE_FVF": "0",
+    "ldo_stage2": {**SUPPLIES, "x": "x", "mg": "mg", "enb": "enb", "nbias": "nbias", "pbias": "pbias", "bgood": "bgood"},
+    "ldo_modecmp": {**SUPPLIES, "VOUT": "VOUT", "isns": "isns", "nbias": "nbias", "bgood": "bgood", "FORCE_2ST": "0", "FORCE_FVF": "0",
                     "en": "en", "enb": "enb", "MODE": "MODE"},
     "ldo_pass": {**SUPPLIES, "VOUT": "VOUT", "VMAIN": "VOUT", "x": "x", "mg": "mg", "isns": "isns"},
+    "ldo_routes": {"GND": "0", "x": "x", "mg": "mg", "isns": "isns", "en": "en", "enb": "enb", **BIASES},
 }
 
 
@@ -414,7 +415,7 @@ def handover(decks, vout, figures, thermal):
     entry = figures["entry_sub_ma"] * 1e-3
     x = vdd - fit.gate_for_current(2 * entry, *sub, vdd - vout, thermal)
     x_trip = vdd - fit.gate_for_current(figures["trip_up_ma"] * 1e-3, *sub, vdd - vout, thermal)
-    parts = decks.leaves("ldo_bias", "ldo_fvf", "ldo_stage2", "ldo_modecmp", "ldo_pass",
+    parts = decks.leaves("ldo_bias", "ldo_fvf", "ldo_stage2", "ldo_modecmp", "ldo_pass", "ldo_routes",
                          ldo_modecmp={"FORCE_FVF": "FORCE_FVF"}, ldo_pass={"VMAIN": "VMAIN"})
     # x is held where M_SUB carries twice the entry current, then where it carries the rising trip current,
     # and FORCE_FVF lets the comparator go at 2 us.
