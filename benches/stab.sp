@@ -30,14 +30,19 @@ let trip_rise = 0
 let trip_fall = 0
 let k = 0
 let step = 0
-compose forces_2st values 0 0 0 0 0 1 0 0 1 1 1 1 1 1 1 1 1 1 1
-compose forces_fvf values 0 0 0 0 0 0 1 0 0 0 0 0 0 0 0 0 0 0 0
+* The points at 0, 0.1, 1 and 20 mA hold the mode that the trips give at their load (FVF below the
+* falling trip, two-stage above the rising one), so their operating point never needs the solver's
+* transient fallback. Free, that fallback (a power-up from zero) stopped on a timestep too small at
+* one corner or another once bgood held the pass gates through power-up. The force inputs act on the
+* comparator alone, which is outside the small-signal loop, and measure.py takes a point only if the
+* trips put its load in the held mode.
+compose forces_2st values 0 0 1 1 0 1 0 0 1 1 1 1 1 1 1 1 1 1 1
+compose forces_fvf values 1 1 0 0 0 0 1 0 0 0 0 0 0 0 0 0 0 0 0
 compose targets values 0 100u 1m 20m 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 * The first operating point of each point holds its mode with a force input, and the later two run
-* with the point's own forces. The free points (0 to 3, and 4 at 0.9 I_dn in FVF mode, 7 at 1.1 I_up
-* in two-stage mode) so start from their own mode, and their op only has to release the force: the
-* solver's transient fallback stopped on the unforced jump across the band at tt, and at 1 mA once
-* bgood held the pass gates through the fallback's start-up.
+* with the point's own forces. The free points beside the hysteresis band (4 at 0.9 I_dn in FVF mode,
+* 7 at 1.1 I_up in two-stage mode) so start from their own mode, and their op only has to release the
+* force: the solver's transient fallback stopped on the unforced jump across the band at tt.
 compose holds_2st values 0 0 1 1 0 1 0 1 1 1 1 1 1 1 1 1 1 1 1
 compose holds_fvf values 1 1 0 0 1 0 1 0 0 0 0 0 0 0 0 0 0 0 0
 

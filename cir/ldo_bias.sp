@@ -22,16 +22,22 @@ xmcb scas vcasn GND GND sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u p
 xmbl VOUT nbias GND GND sg13_hv_nmos w=66u l=2u ng=33 as=11.62p ad=11.22p ps=76.56u pd=71.28u $ 33 units, so M_SUB carries 43 uA at zero load and reaches the rising trip sooner on a step
 
 * BIAS GOOD
-* bgood holds both pass gates at VIN and the comparator in FVF mode while it is low. It starts low
-* and stays low until half a pbias unit outpulls the long pull-down (0.09 to 0.26 uA over the corners),
-* so that neither a fast VIN ramp nor a missing IBIAS lets the regulator charge VOUT toward VIN.
-xmgu bgood pbias VIN VIN sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half unit, 0.5 uA once the bias is present
-xmgd bgood VIN GND GND sg13_hv_nmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ always on and weak; pbias follows VIN during a ramp, so the half unit stays off until IBIAS has charged it
-xcbg bgood GND cap_cmim w=11.5u l=11.5u $ 0.2 pF against about 15 fF of PMOS gates over VIN's wells, so a VIN ramp lifts bgood by less than 10%
+* bgood holds both pass gates at VIN and the comparator in FVF mode while it is low. bgsense starts
+* low and stays low until half a pbias unit outpulls the long pull-down (0.09 to 0.26 uA over the
+* corners), so that neither a fast VIN ramp nor a missing IBIAS lets the regulator charge VOUT toward
+* VIN. Two inverters square it up, so every hold is either fully on or off.
+xmgu bgsense pbias VIN VIN sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half unit, 0.5 uA once the bias is present
+xmgd bgsense VIN GND GND sg13_hv_nmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ always on and weak; pbias follows VIN during a ramp, so the half unit stays off until IBIAS has charged it
+xcbg bgsense GND cap_cmim w=11.5u l=11.5u $ 0.2 pF against the PMOS gates over VIN's wells, so a VIN ramp lifts bgsense by less than 10%
+xmgp1 bgoodb bgsense VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ follows VIN from power-up, so bgood starts low
+xmgn1 bgoodb bgsense GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmgp2 bgood bgoodb VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmgn2 bgood bgoodb GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRE LOADS
 cw1 nbias GND 10f
 cw2 pbias GND 10f
 cw3 vcasn GND 5f
 cw4 scas GND 2f
+cw5 bgoodb GND 2f
 .ends ldo_bias
