@@ -476,9 +476,9 @@ def stab(folder):
 
     # name, target load, FORCE_2ST, FORCE_FVF, mode (None: the one that the trips give at the load)
     points = [("pm_0ma_deg", 0, 0, 1, None), ("pm_100ua_deg", 100e-6, 0, 1, None), ("pm_1ma_deg", 1e-3, 1, 0, None),
-              ("pm_20ma_deg", 20e-3, 1, 0, None), ("pm_below_fvf_deg", 0.9 * i_dn, 0, 0, 0),
+              ("pm_20ma_deg", 20e-3, 1, 0, None), ("pm_below_fvf_deg", 0.9 * i_dn, 0, 1, 0),
               ("pm_below_2st_deg", 0.9 * i_dn, 1, 0, 1), ("pm_above_fvf_deg", 1.1 * i_up, 0, 1, 0),
-              ("pm_above_2st_deg", 1.1 * i_up, 0, 0, 1), ("pm_0ma_2st_deg", 0, 1, 0, 1)]
+              ("pm_above_2st_deg", 1.1 * i_up, 1, 0, 1), ("pm_0ma_2st_deg", 0, 1, 0, 1)]
     sweep = np.geomspace(0.9 * i_dn, 20e-3, 10)
     points += [("sweep", load, 1, 0, 1) for load in sweep]
     sweep_margins = []

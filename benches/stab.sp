@@ -30,21 +30,14 @@ let trip_rise = 0
 let trip_fall = 0
 let k = 0
 let step = 0
-* The points at 0, 0.1, 1 and 20 mA hold the mode that the trips give at their load (FVF below the
-* falling trip, two-stage above the rising one), so their operating point never needs the solver's
-* transient fallback. Free, that fallback (a power-up from zero) stopped on a timestep too small at
-* one corner or another once bgood held the pass gates through power-up. The force inputs act on the
-* comparator alone, which is outside the small-signal loop, and measure.py takes a point only if the
-* trips put its load in the held mode.
-compose forces_2st values 0 0 1 1 0 1 0 0 1 1 1 1 1 1 1 1 1 1 1
-compose forces_fvf values 1 1 0 0 0 0 1 0 0 0 0 0 0 0 0 0 0 0 0
+* Every point holds its mode with a force input. The points at 0, 0.1, 1 and 20 mA, at 0.9 I_dn in
+* FVF mode and at 1.1 I_up in two-stage mode hold the mode that the trips give at their load, so no
+* operating point needs the solver's transient fallback (a power-up from zero), which stopped on a
+* timestep too small at one point or another once bgood held the pass gates through power-up. The
+* force inputs act on the comparator alone, which is outside the small-signal loop.
+compose forces_2st values 0 0 1 1 0 1 0 1 1 1 1 1 1 1 1 1 1 1 1
+compose forces_fvf values 1 1 0 0 1 0 1 0 0 0 0 0 0 0 0 0 0 0 0
 compose targets values 0 100u 1m 20m 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-* The first operating point of each point holds its mode with a force input, and the later two run
-* with the point's own forces. The free points beside the hysteresis band (4 at 0.9 I_dn in FVF mode,
-* 7 at 1.1 I_up in two-stage mode) so start from their own mode, and their op only has to release the
-* force: the solver's transient fallback stopped on the unforced jump across the band at tt.
-compose holds_2st values 0 0 1 1 0 1 0 1 1 1 1 1 1 1 1 1 1 1 1
-compose holds_fvf values 1 1 0 0 1 0 1 0 0 0 0 0 0 0 0 0 0 0 0
 
 * TRIP CURRENTS
 * MODE is read against half of VOUT, which holds whether MODE swings to VOUT or to VIN.
@@ -80,17 +73,10 @@ while k < length(targets)
   let ref = target/ratio
   let step = 0
   while step < 3
-    if step < 1
-      let level = holds_2st[k]*1.2
-      alter vforce2st dc = $&level
-      let level = holds_fvf[k]*1.2
-      alter vforcefvf dc = $&level
-    else
-      let level = forces_2st[k]*1.2
-      alter vforce2st dc = $&level
-      let level = forces_fvf[k]*1.2
-      alter vforcefvf dc = $&level
-    end
+    let level = forces_2st[k]*1.2
+    alter vforce2st dc = $&level
+    let level = forces_fvf[k]*1.2
+    alter vforcefvf dc = $&level
     alter iload dc = $&ref
     op
     if target > 0

@@ -351,7 +351,7 @@ def stab_folder(folder, margins, wrong_mode=None, wrong_force=None, high=1.2):
     i_up = measure.trip_current(load, up_mode, vout, True)
     i_dn = measure.trip_current(load[::-1], down_mode[::-1], vout[::-1], False)
     targets = [0, 100e-6, 1e-3, 20e-3, 0.9 * i_dn, 0.9 * i_dn, 1.1 * i_up, 1.1 * i_up, 0] + list(np.geomspace(0.9 * i_dn, 20e-3, 10))
-    forces = [(0, 1), (0, 1), (1, 0), (1, 0), (0, 0), (1, 0), (0, 1), (0, 0)] + [(1, 0)] * 11
+    forces = [(0, 1), (0, 1), (1, 0), (1, 0), (0, 1), (1, 0), (0, 1), (1, 0)] + [(1, 0)] * 11
     modes = [0, 0, 1, 1, 0, 1, 0, 1] + [1] * 11
     freq = np.logspace(1, 9, 161)
     for index, margin in enumerate(margins):
