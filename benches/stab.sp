@@ -6,8 +6,19 @@ Regulator loop stability, Tian probe between VOUT and VSNS
 vin VIN 0 dc {vdd}
 xenv VIN VREF IBIAS MODE 0 bench_env
 xldo VIN 0 VOUT VSNS VREF IBIAS FORCE_2ST FORCE_FVF MODE ldo
-vforce2st FORCE_2ST 0 dc 0
-vforcefvf FORCE_FVF 0 dc 0
+vforce2st force2st 0 dc 0
+vforcefvf forcefvf 0 dc 0
+
+* TRIP SWEEPS
+* Each sweep starts from an operating point with its mode held, releases the force input at its first
+* load (from 1 to 2 on its sweep source) and only then moves the load (from 2 to 3), so the solver
+* carries the held state along and never needs its transient fallback from zero. Both sweep sources
+* rest at 0, where these add nothing.
+vup up 0 dc 0
+vdown down 0 dc 0
+bforcefvf FORCE_FVF forcefvf v = v(up) > 0.5 ? 1.2*max(0, 2 - v(up)) : 0
+bforce2st FORCE_2ST force2st v = v(down) > 0.5 ? 1.2*max(0, 2 - v(down)) : 0
+bsweep 0 reference i = (v(up) > 0.5 ? 200u*max(0, v(up) - 2) : 0) + (v(down) > 0.5 ? 200u*min(1, 3 - v(down)) : 0)
 cload VOUT 0 {cload}
 
 * TIAN PROBE
@@ -42,16 +53,18 @@ compose targets values 0 100u 1m 20m 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 * TRIP CURRENTS
 * MODE is read against half of VOUT, which holds whether MODE swings to VOUT or to VIN.
 save i(vload) v(mode) v(vout)
-dc iload 0 200u 100n
+dc vup 1 3 0.0005
 write stab_up.raw i(vload) v(mode) v(vout)
 let mode_share = v(mode)/v(vout)
 meas dc rise_load find i(vload) when mode_share=0.5 rise=1
 let trip_rise = rise_load
-dc iload 200u 0 -100n
+dc vdown 1 3 0.0005
 write stab_down.raw i(vload) v(mode) v(vout)
 let mode_share = v(mode)/v(vout)
 meas dc fall_load find i(vload) when mode_share=0.5 fall=1
 let trip_fall = fall_load
+alter vup dc = 0
+alter vdown dc = 0
 
 * LOADS BY THE TRIPS
 let targets[4] = 0.9*trip_fall

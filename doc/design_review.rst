@@ -219,3 +219,48 @@ The landed schematic was read again, with the waveforms of the whole sign-off ru
      - low
      - Fixed. MODE comes from an inverter supplied by VOUT. handover reads mode_high_v 1.23 V at tt (``signoff sim`` of handover), and the ports table says so.
      - ports table; mode_high_v printed by handover and blk_modecmp
+
+Review of the corners and the core
+----------------------------------
+
+Held on the design with ldo_fvf and ldo_pass drawn and extracted, after a clean-clone CI run. The netlists, the step waveforms at fast_hot and the crossings note were read, and short ``signoff sim`` decks were run on the extracted core with start-up ramps of 1 to 10 us, VREF held low for 50 us, IBIAS missing and route capacitance added between the blocks. Figures below are from the whole signoff run at RUNHASH unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * -
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - The two-stage units' LV PMOS source switches had their gates on enb, at VIN in FVF mode. With a 1 us VIN ramp at fast_hot their gate-to-drain voltage reached 1.79 V, over the kit's 1.6 V for sg13_lv devices.
+     - high
+     - Fixed. An HV inverter of en on VSNS drives the switches' gates between 0 and VSNS, and xmhr holds the replica's gate at VIN until the bias is present, because without it vrep rose to 1.6 V and lifted the LV sink's gate (note on the thin-oxide switches). lv_stress_max_v reads C1FIG.
+     - stress at every corner (own row lv_stress, at most 1.6 V)
+   * - C2
+     - VOUT peaked at 1.66 V with a 1 us VIN ramp at fast_hot and at 1.67 V with IBIAS missing, because the regulator powered up in two-stage mode with x and mg trailing VIN.
+     - high
+     - Fixed. bgood from ldo_bias holds x, mg and xr at VIN and the comparator in FVF mode until half a pbias unit outpulls a weak pull-down, and o1 is preset to VREF meanwhile, so the 1 us ramp settles in time at slow_cold (note on the power-up overvoltage). The startup bench ramps VIN in 1 us and 10 us at 0 and 20 mA. C2FIG
+     - startup at every corner (rows startup_time and startup_peak over all four cases); stress (own row vout_peak_no_ibias, at most 1.32 V)
+   * - C3
+     - The undershoot had 1.4 mV of margin at fast_hot, and estimated routes between the blocks would take it to about 252.7 mV.
+     - medium
+     - Fixed. cir/ldo_routes.sp carries the route estimates in cir/ldo.sp and in step_up and stab_replica. The fold and the x load shrank by 8 uA each with I_C unchanged, and the 8 uA went to the bleed, so M_SUB idles at about 43 uA and reaches the rising trip sooner (note on the undershoot's margin, three recorded attempts). C3FIG
+     - step_up at every corner on the extracted core (row undershoot; load_trip_to_main_ns printed)
+   * - C4
+     - step_up searched for the trip crossing only after the 1% point of the step, so a rising trip below 0.2 mA left the row unmeasured.
+     - medium
+     - Fixed. The trip crossing, MODE and M_MAIN are searched from the named edge, and a test has a trip of 0.15 mA. The rising trip now reads C4FIG at fast_hot.
+     - tests/test_measure.py; step_up at every corner
+   * - C5
+     - Two-stage mode draws 12% of the load; no figure gave the ground current.
+     - low
+     - Printed. step_up prints ground_ma, the input current less the load at 20 mA, including the bench's 2 uA IBIAS source. C5FIG
+     - step_up: ground_ma at every corner, for the datasheet
+   * - C6
+     - iq spread from 71 to 85 uA over 10 mismatch samples at tt.
+     - low
+     - Printed, not reduced. Every branch copies the one IBIAS mirror, so the spread is the bias bank's, and the repairs above did not change that bank's diodes. C6FIG
+     - iq with 30 samples at tt (own stretch row iq_mismatch, 3 sigma, at most 80 uA)

@@ -44,3 +44,4 @@ This note records how the first transistor-level circuit differs from the plan t
 ## Operating point
 
 - Newton's method fails in two-stage mode once the comparator drives both the fold switches and stage 2, so ngspice falls back to a transient operating point. signoff/ldo.toml sets that fallback to 300 us, so that the 20 kHz replica loop settles, at 200 ns steps (see the note on the solver at the trips). The default 10 us left VOUT near 0.83 V.
+- The fallback is a power-up from zero, and since bgood holds the pass gates through power-up it stopped on a timestep too small at one stab point or another (at 1 mA at slow_cold and 20 pF, at 20 mA at fast_hot and 20 pF, at 1.1 I_up at tt and 100 pF, in scratch runs at 100, 150, 200 and 300 ns steps). stab now holds every point's mode with a force input, the mode that the trips give at the load where the point is a free one, and its operating points converge by gmin stepping.
