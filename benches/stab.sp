@@ -82,14 +82,16 @@ save i(vload) v(mode) v(vout) v(vsns) i(vprobe)
 while k < length(targets)
   let target = targets[k]
 
-  * The mirror's ratio is corrected twice from the operating point, so the load lands on its target.
+  * The mirror's ratio is corrected once from the operating point, so the load lands on its target
+  * within a fraction of a percent. Each op at slow_cold can fall back to a transient, so a third one
+  * kept the run at slow_cold and 20 pF from finishing in 30 minutes.
+  let level = forces_2st[k]*1.2
+  alter vforce2st dc = $&level
+  let level = forces_fvf[k]*1.2
+  alter vforcefvf dc = $&level
   let ref = target/ratio
   let step = 0
-  while step < 3
-    let level = forces_2st[k]*1.2
-    alter vforce2st dc = $&level
-    let level = forces_fvf[k]*1.2
-    alter vforcefvf dc = $&level
+  while step < 2
     alter iload dc = $&ref
     op
     if target > 0
