@@ -1,7 +1,7 @@
 * 1.5 to 2.0 V, 2.7 to 3.3 uA from VIN in FVF mode and 10.7 to 12.7 uA in two-stage mode, MODE at VOUT level (signoff sim of blk_modecmp at each corner, no mismatch)
 * Trips at isns rising and falling: 2.70 and 1.77 uA at tt, 2.80 and 1.86 uA at slow_cold, 2.67 and 1.75 uA at fast_hot (ratio 1.50 to 1.53)
 * en switches 9.3 to 9.7 ns after a 1 to 20 uA ramp in 100 ns crosses the rising trip, and 9.8 ns at ss_hot_low (signoff sim of the crossings)
-* With 30 mismatch samples at each sign-off corner and crossing the rising trip stays within 1.98 to 3.75 uA, the falling trip within 1.27 to 2.62 uA and the ratio within 1.43 to 1.59 (signoff sim of blk_modecmp with 30 samples)
+* With 30 mismatch samples at each sign-off corner and crossing the rising trip stays within 1.93 to 3.84 uA, the falling trip within 1.24 to 2.64 uA and the ratio within 1.45 to 1.56 (signoff sim of blk_modecmp with 30 samples, after the reference became 1.92 units)
 .subckt ldo_modecmp VIN GND VOUT isns nbias bgood FORCE_2ST FORCE_FVF en enb MODE
 
 * SENSE INPUT
@@ -40,7 +40,7 @@ xmo25 sink isns GND GND sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u
 xmc det VIN sink GND sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ gate at VIN hides the mirror drains from det; W/L 4 keeps sink above 0.7 V at 17 uA
 
 * REFERENCE
-xmln lb nbias GND GND sg13_hv_nmos w=3.7u l=2u ng=1 as=1.26p ad=1.26p ps=8.08u pd=8.08u $ 1.85 nbias units, 1.85 uA: sets both trips, long so that it follows IBIAS
+xmln lb nbias GND GND sg13_hv_nmos w=3.84u l=2u ng=1 as=1.31p ad=1.31p ps=8.36u pd=8.36u $ 1.92 nbias units, 1.92 uA: sets both trips, long so that it follows IBIAS
 xmld1 lb lb VIN VIN sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ local diode of two reference units: the copies match it at every corner, where short units on the long pbias diode moved 22% at ss, 105 C
 xmld2 lb lb VIN VIN sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
 xmr1 det lb VIN VIN sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.92 uA each, half the diode current; ten set the falling trip against gain 5; small gates load det little in triode

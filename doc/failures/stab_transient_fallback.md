@@ -1,0 +1,12 @@
+# stab's operating points stopped in the transient fallback after the power-up hold
+
+Newton's method does not converge for most of stab's operating points in two-stage mode, so ngspice falls back to a transient from zero (optran, 300 us at 200 ns steps). Since bgood holds the pass gates through power-up, that transient is a whole power-up, and it stopped on a timestep too small at one point or another: at 1 mA at slow_cold and 20 pF, at 20 mA at fast_hot and 20 pF, at 1.1 I_up at tt and 100 pF, and in the trip sweep's first operating point at 2 mA at tt and 100 pF (`signoff sim signoff/ldo.toml stab` at the three corners and scratch copies of the deck with 4 points). Steps of 100, 150 and 300 ns, a ramped supply in the fallback, more Newton iterations and squaring bgood up with two inverters each moved the stop to another point without removing it.
+
+## Fix
+
+- Every point holds its mode with a force input. Where the row's point is a free one (0, 0.1, 1 and 20 mA, 0.9 I_dn in FVF mode, 1.1 I_up in two-stage mode), it holds the mode that the trips put at that load, so the operating point is the one the free regulator has there. The comparator is outside the small-signal loop, so the loop gain is the same. Held operating points converge by gmin stepping, or their fallback starts from a defined comparator state.
+- Each trip sweep starts with its mode held, releases the force input at its first load and only then moves the load, all in one DC sweep, so the held state is carried along.
+
+## Cost
+
+At slow_cold most operating points still fall back to the transient, and stab at 20 pF did not finish in 30 minutes (16 of 19 points). One load correction a point instead of two, and a 60-minute limit on the bench, keep it inside signoff's limit. stab stays the long pole of CI.
