@@ -1,6 +1,6 @@
-* 1.5 to 2.0 V, 2.7 to 3.3 uA from VIN in FVF mode and 10.7 to 12.7 uA in two-stage mode, MODE at VOUT level (signoff sim of blk_modecmp at each corner, no mismatch)
-* Trips at isns rising and falling: 2.70 and 1.77 uA at tt, 2.80 and 1.86 uA at slow_cold, 2.67 and 1.75 uA at fast_hot (ratio 1.50 to 1.53)
-* en switches 9.3 to 9.7 ns after a 1 to 20 uA ramp in 100 ns crosses the rising trip, and 9.8 ns at ss_hot_low (signoff sim of the crossings)
+* 1.5 to 2.0 V, 2.8 to 3.4 uA from VIN in FVF mode and 11.1 to 13.2 uA in two-stage mode, MODE at VOUT level (signoff sim of blk_modecmp at each corner, no mismatch)
+* Trips at isns rising and falling: 2.81 and 1.84 uA at tt, 2.90 and 1.93 uA at slow_cold, 2.77 and 1.81 uA at fast_hot (ratio 1.50 to 1.53)
+* en switches 9.2 to 9.6 ns after a 1 to 20 uA ramp in 100 ns crosses the rising trip at the sign-off corners, and 9.8 ns at ss_hot_low (signoff sim of the crossings)
 * With 30 mismatch samples at each sign-off corner and crossing the rising trip stays within 1.93 to 3.84 uA, the falling trip within 1.24 to 2.64 uA and the ratio within 1.45 to 1.56 (signoff sim of blk_modecmp with 30 samples, after the reference became 1.92 units)
 .subckt ldo_modecmp VIN GND VOUT isns nbias bgood FORCE_2ST FORCE_FVF en enb MODE
 
