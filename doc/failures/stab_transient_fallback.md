@@ -9,4 +9,10 @@ Newton's method does not converge for most of stab's operating points in two-sta
 
 ## Cost
 
-At slow_cold most operating points still fall back to the transient, and stab at 20 pF did not finish in 30 minutes (16 of 19 points). One load correction a point instead of two, and a 60-minute limit on the bench, keep it inside signoff's limit. stab stays the long pole of CI.
+At slow_cold most operating points still need gmin stepping or the transient, and stab at 20 pF did not finish in 30 minutes (16 of 19 points, alone on the machine). In a CI run the light two-stage points took up to 11 minutes each there (1 mA: 6 minutes for its operating points and 5.5 for its two loop-gain runs), mostly in gmin and source stepping that failed before the fallback. The bench now corrects the load once a point instead of twice and has a 110-minute limit. stab at slow_cold is the long pole of CI, and CI no longer stays within 30 minutes.
+
+## Tried and not kept
+
+- Skipping source stepping, or gmin and source stepping both, in scratch runs of four points at slow_cold and 20 pF: slower, because each operating point then ran the 300 us transient.
+- A bias-good detector whose idle state is the released one (nbad pulled up weakly, pulled down by half an nbias unit, 0.2 pF to VIN), so that gmin stepping would not flip the holds. The first point at slow_cold converged in 38 s instead of about 2 minutes, but at tt a 1 us VIN ramp with 20 mA of load left VOUT at 3 mV with x at 1.135 V and the mode in FVF (scratch power-up deck, extracted ldo_fvf), so the detector went back to the pbias one.
+- Until the operating points converge directly, stab's time is the price of the power-up hold.
