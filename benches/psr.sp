@@ -5,7 +5,11 @@ Regulator supply rejection at 10 mA
 
 vin VIN 0 dc {vdd} ac 1
 xenv VIN VREF IBIAS MODE 0 bench_env
-xldo VIN 0 VOUT VSNS VREF IBIAS 0 0 MODE ldo
+* 10 mA lies far above the rising trip, so FORCE_2ST holds the mode the regulator has there anyway.
+* Free, the operating point fell back to a transient from zero, which stopped on a timestep too small
+* at fast_hot. The comparator is outside the small-signal path.
+xldo VIN 0 VOUT VSNS VREF IBIAS force2st 0 MODE ldo
+vforce2st force2st 0 dc 1.2
 vsense VSNS VOUT dc 0
 cload VOUT 0 {cload}
 
