@@ -223,7 +223,7 @@ The landed schematic was read again, with the waveforms of the whole sign-off ru
 Review of the corners and the core
 ----------------------------------
 
-Held on the design with ldo_fvf and ldo_pass drawn and extracted, after a clean-clone CI run. The netlists, the step waveforms at fast_hot and the crossings note were read, and short ``signoff sim`` decks were run on the extracted core with start-up ramps of 1 to 10 us, VREF held low for 50 us, IBIAS missing and route capacitance added between the blocks. Figures below are from the whole signoff run at RUNHASH unless another run is named.
+Held on the design with ldo_fvf and ldo_pass drawn and extracted, after a clean-clone CI run. The netlists, the step waveforms at fast_hot and the crossings note were read, and short ``signoff sim`` decks were run on the extracted core with start-up ramps of 1 to 10 us, VREF held low for 50 us, IBIAS missing and route capacitance added between the blocks. Figures below are from the CI run at 8caf739 (``.ci/run``, every configuration) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -237,30 +237,30 @@ Held on the design with ldo_fvf and ldo_pass drawn and extracted, after a clean-
    * - C1
      - The two-stage units' LV PMOS source switches had their gates on enb, at VIN in FVF mode. With a 1 us VIN ramp at fast_hot their gate-to-drain voltage reached 1.79 V, over the kit's 1.6 V for sg13_lv devices.
      - high
-     - Fixed. An HV inverter of en on VSNS drives the switches' gates between 0 and VSNS, and xmhr holds the replica's gate at VIN until the bias is present, because without it vrep rose to 1.6 V and lifted the LV sink's gate (note on the thin-oxide switches). lv_stress_max_v reads C1FIG.
+     - Fixed. An HV inverter of en on VSNS drives the switches' gates between 0 and VSNS, and xmhr holds the replica's gate at VIN until the bias is present, because without it vrep rose to 1.6 V and lifted the LV sink's gate (note on the thin-oxide switches). lv_stress_max_v reads at most 1.131 V (fast_hot), against 1.788 V before the repair.
      - stress at every corner (own row lv_stress, at most 1.6 V)
    * - C2
      - VOUT peaked at 1.66 V with a 1 us VIN ramp at fast_hot and at 1.67 V with IBIAS missing, because the regulator powered up in two-stage mode with x and mg trailing VIN.
      - high
-     - Fixed. bgood from ldo_bias holds x, mg and xr at VIN and the comparator in FVF mode until half a pbias unit outpulls a weak pull-down, and o1 is preset to VREF meanwhile, so the 1 us ramp settles in time at slow_cold (note on the power-up overvoltage). The startup bench ramps VIN in 1 us and 10 us at 0 and 20 mA. C2FIG
+     - Fixed. bgood from ldo_bias holds x, mg and xr at VIN and the comparator in FVF mode until half a pbias unit outpulls a weak pull-down, and o1 is preset to VREF meanwhile, so the 1 us ramp settles in time at slow_cold (note on the power-up overvoltage). The startup bench ramps VIN in 1 us and 10 us at 0 and 20 mA: settle_us at most 28.5 us (slow_cold) and peak_mv at most 42.8 mV (fast_hot). With IBIAS missing VOUT peaks at 0.479 V (fast_hot), against 1.668 V before.
      - startup at every corner (rows startup_time and startup_peak over all four cases); stress (own row vout_peak_no_ibias, at most 1.32 V)
    * - C3
      - The undershoot had 1.4 mV of margin at fast_hot, and estimated routes between the blocks would take it to about 252.7 mV.
      - medium
-     - Fixed. cir/ldo_routes.sp carries the route estimates in cir/ldo.sp and in step_up and stab_replica. The fold and the x load shrank by 8 uA each with I_C unchanged, and the 8 uA went to the bleed, so M_SUB idles at about 43 uA and reaches the rising trip sooner (note on the undershoot's margin, three recorded attempts). C3FIG
+     - Fixed. cir/ldo_routes.sp carries the route estimates in cir/ldo.sp and in step_up and stab_replica. The fold and the x load shrank by 8 uA each with I_C unchanged, and the 8 uA went to the bleed, so M_SUB idles at about 43 uA and reaches the rising trip sooner (note on the undershoot's margin, three recorded attempts). step_up reads 234.0 mV at fast_hot, 213.3 mV at tt and 188.1 mV at slow_cold with the route loads, and the load crosses the trip 50.6 ns before M_MAIN carries 1 mA at fast_hot. The aim of 235 mV is met with 1 mV to spare.
      - step_up at every corner on the extracted core (row undershoot; load_trip_to_main_ns printed)
    * - C4
      - step_up searched for the trip crossing only after the 1% point of the step, so a rising trip below 0.2 mA left the row unmeasured.
      - medium
-     - Fixed. The trip crossing, MODE and M_MAIN are searched from the named edge, and a test has a trip of 0.15 mA. The rising trip now reads C4FIG at fast_hot.
+     - Fixed. The trip crossing, MODE and M_MAIN are searched from the named edge, and a test has a trip of 0.15 mA. The rising trip now reads 0.215 mA at fast_hot (step_up: trip_ma).
      - tests/test_measure.py; step_up at every corner
    * - C5
      - Two-stage mode draws 12% of the load; no figure gave the ground current.
      - low
-     - Printed. step_up prints ground_ma, the input current less the load at 20 mA, including the bench's 2 uA IBIAS source. C5FIG
+     - Printed. step_up prints ground_ma, the input current less the load at 20 mA, including the bench's 2 uA IBIAS source: 2.70 to 2.82 mA over the corners.
      - step_up: ground_ma at every corner, for the datasheet
    * - C6
      - iq spread from 71 to 85 uA over 10 mismatch samples at tt.
      - low
-     - Printed, not reduced. Every branch copies the one IBIAS mirror, so the spread is the bias bank's, and the repairs above did not change that bank's diodes. C6FIG
+     - Printed, not reduced. Every branch copies the one IBIAS mirror, so the spread is the bias bank's, and the repairs above did not change that bank's diodes. The stretch row reads 92.1 uA at 3 sigma (30 samples at tt), missed, and iq reads 78.6 uA without mismatch.
      - iq with 30 samples at tt (own stretch row iq_mismatch, 3 sigma, at most 80 uA)
