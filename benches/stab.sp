@@ -21,6 +21,10 @@ bforce2st FORCE_2ST force2st v = v(down) > 0.5 ? 1.2*max(0, 2 - v(down)) : 0
 bsweep 0 reference i = (v(up) > 0.5 ? 200u*max(0, v(up) - 2) : 0) + (v(down) > 0.5 ? 200u*min(1, 3 - v(down)) : 0)
 cload VOUT 0 {cload}
 
+* Newton starts from the bias bank's settled levels, which no force input changes. From zero its first
+* operating point at tt and 100 pF fell back to a transient from zero, which stopped on a timestep too small.
+.nodeset v(xldo.nbias)=0.72 v(xldo.pbias)={vdd-0.82} v(xldo.vcasn)=0.92 v(xldo.bgood)={vdd} v(xldo.xbias.bgsense)={vdd} v(xldo.vctrl)=0.53 v(xldo.xfvf.o1)=1.3 v(vout)=1.2
+
 * TIAN PROBE
 vprobe VSNS VOUT dc 0 ac 0
 iprobe 0 VSNS dc 0 ac 0

@@ -13,3 +13,5 @@ The undershoot is the latency of the mode change (note on the undershoot). M_SUB
 3. The same step again: I_FA 22 uA, I_F 12 uA, 33 bleed units, M_SUB idling at about 43 uA. step_up on the drawn ldo_fvf reads 233.5 mV at fast_hot (d6768d4). The scratch copy read step_down 107.4 mV and 2.23 us at fast_hot, x_headroom_v 0.209 V and psr 21.4 dB at slow_cold.
 
 The whole run's figures are in the README.
+
+With the comparator's reference raised to 1.92 units, the CI run at 8caf739 reads 234.0 mV at fast_hot, 213.3 mV at tt and 188.1 mV at slow_cold.
