@@ -16,3 +16,10 @@ At slow_cold most operating points still need gmin stepping or the transient, an
 - Skipping source stepping, or gmin and source stepping both, in scratch runs of four points at slow_cold and 20 pF: slower, because each operating point then ran the 300 us transient.
 - A bias-good detector whose idle state is the released one (nbad pulled up weakly, pulled down by half an nbias unit, 0.2 pF to VIN), so that gmin stepping would not flip the holds. The first point at slow_cold converged in 38 s instead of about 2 minutes, but at tt a 1 us VIN ramp with 20 mA of load left VOUT at 3 mV with x at 1.135 V and the mode in FVF (scratch power-up deck, extracted ldo_fvf), so the detector went back to the pbias one.
 - Until the operating points converge directly, stab's time is the price of the power-up hold.
+
+## In the CI run at 8caf739
+
+With the comparator's reference at 1.92 units, the held first operating point of stab's rising trip sweep at tt fell back to the transient and stopped there, at 20 and at 100 pF, and psr's operating point at 10 mA stopped the same way at fast_hot. slow_cold and fast_hot stab completed (the slowest, slow_cold at 20 pF, in about 40 minutes), and the CI run took 40 min 52 s.
+
+- psr now holds two-stage mode with FORCE_2ST, as stab does, because 10 mA is far above the rising trip. `signoff sim` of psr reads 20.91, 20.84 and 20.84 dB at tt, slow_cold and fast_hot.
+- stab seeds Newton with the bias bank's settled levels (.nodeset on nbias, pbias, vcasn, bgood, bgsense, vctrl, o1 and VOUT), which no force input changes. Its runs after that change are named in the README.
