@@ -58,7 +58,7 @@ Figures are from the whole CI run (`.ci/run`, which runs `signoff run` on every 
 
 | Figure | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| stab.pm_0ma_deg | at least 45 deg | 58.7 | fast_hot, 100 pF | extracted core | CI run at 8caf739, slow_cold and fast_hot; tt in `signoff sim` of stab at tt at STABHASH |
+| stab.pm_0ma_deg | at least 45 deg | 58.7 | fast_hot, 100 pF | extracted core | CI run at 8caf739, slow_cold and fast_hot; tt in `signoff sim` of stab at tt at db37776 (65.2 deg at 0 mA, 64.5 deg two-stage minimum, 100 pF) |
 | stab.pm_100ua_deg | at least 45 deg | 78.9 | fast_hot, 100 pF | extracted core | as above |
 | stab.pm_1ma_deg | at least 45 deg | 93.7 | fast_hot, 100 pF | extracted core | as above |
 | stab.pm_20ma_deg | at least 45 deg | 95.5 | fast_hot, 100 pF | extracted core | as above |
