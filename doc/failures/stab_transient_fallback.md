@@ -15,7 +15,6 @@ At slow_cold most operating points still need gmin stepping or the transient, an
 
 - Skipping source stepping, or gmin and source stepping both, in scratch runs of four points at slow_cold and 20 pF: slower, because each operating point then ran the 300 us transient.
 - A bias-good detector whose idle state is the released one (nbad pulled up weakly, pulled down by half an nbias unit, 0.2 pF to VIN), so that gmin stepping would not flip the holds. The first point at slow_cold converged in 38 s instead of about 2 minutes, but at tt a 1 us VIN ramp with 20 mA of load left VOUT at 3 mV with x at 1.135 V and the mode in FVF (scratch power-up deck, extracted ldo_fvf), so the detector went back to the pbias one.
-- Until the operating points converge directly, stab's time is the price of the power-up hold.
 
 ## In the CI run at 8caf739
 
@@ -23,3 +22,11 @@ With the comparator's reference at 1.92 units, the held first operating point of
 
 - psr now holds two-stage mode with FORCE_2ST, as stab does, because 10 mA is far above the rising trip. `signoff sim` of psr reads 20.91, 20.84 and 20.84 dB at tt, slow_cold and fast_hot.
 - stab seeds Newton with the bias bank's settled levels (.nodeset on nbias, pbias, vcasn, bgood, bgsense, vctrl, o1 and VOUT), which no force input changes. Its runs after that change are named in the README.
+
+## Seeds from the neighbouring point
+
+Newton failed even from the exact solution of the point just solved, because every analysis starts from zero and the eight seeded nets. In a scratch deck at slow_cold, a .nodeset on all 50 named nets of the regulator and the load, taken from an operating point at 20 uA in two-stage mode, made Newton converge in 13 iterations (0.1 s), where gmin stepping had taken 10 s; the same table at tt and fast_hot converged directly at that point but not at 0 or 5 mA.
+
+- stab now copies the levels of each solved job (a trip sweep's last point, or an operating point) into the parameters behind a .nodeset on those 50 nets (alterparam, then reset), and runs its points by mode and load, so each starts from a neighbour. Each point runs twice, the first pass reading the load mirror's ratio there.
+- `signoff sim` of a scratch copy at the three corners (100 pF) printed the same margins as before to the second decimal (tt, fast_hot) and to 0.01 deg (slow_cold), in 170, 143 and 132 s; the committed deck at slow_cold and 20 pF ran in 2 min 57 s, where it had taken about 40 minutes. Only the first operating point of a run, and one or two at a change of mode, still need gmin stepping, source stepping or the transient.
+- The 110-minute limit is gone.
