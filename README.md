@@ -34,7 +34,7 @@ The top level (cir/ldo.sp) only wires the five blocks, with the estimated capaci
 
 - FVF mode. Mc1, a common-gate LV PMOS with its source at VSNS and its gate at vctrl, carries the control current. The fold Mf passes the rest of the fold current into x, which drives M_SUB. A quarter-scale replica FVF with its own slow amplifier sets vctrl so that VOUT follows VREF.
 - Two-stage mode. M2, a copy of M_SUB at 1/8.3 with its gate on x, drives an NMOS mirror of gain 5 that pulls mg down against an offset current, so M_SUB carries about 3.2 mA of 20 mA. M_MAIN therefore enters from zero current only above the rising trip and is off again before the load falls back to the lower trip, which keeps the handover free of steps. Three more Mc1 units, whose drains stay on the fold, join through switches at their sources, with a sink copied from the replica so that VOUT does not step, and the loop's bandwidth and supply rejection rise by 1.75 where the pass devices are strong. C_M runs from x to VOUT in series with a zero resistor, 6 kohm in FVF mode and 2 kohm in two-stage mode, and stays a Miller capacitor in both modes.
-- Mode change. Ms_sub and Ms_main copy both pass currents into isns at about 1/100, so ldo_modecmp compares the whole load current with its reference in either mode. The rising trip is 0.21 to 0.23 mA and the falling trip 0.12 to 0.13 mA at slow_cold and fast_hot (stab: i_up_ma, i_dn_ma in the CI run at 8caf739).
+- Mode change. Ms_sub and Ms_main copy both pass currents into isns at about 1/100, so ldo_modecmp compares the whole load current with its reference in either mode. The rising trip is 0.21 to 0.23 mA and the falling trip 0.12 to 0.13 mA at slow_cold and fast_hot (stab: i_up_ma, i_dn_ma in the CI run at f777637).
 - Power-up. bgood stays low until the bias bank carries about a fifth of its current. While it is low, x, mg and the replica's gate are held at VIN and the comparator in FVF mode, and the replica amplifier's output is preset to VREF. A VIN ramp as fast as 1 us therefore leaves VOUT low until the loop starts, and with IBIAS missing VOUT stays low (below 0.6 V in the stress bench). Every thin-oxide (sg13_lv) device stays within 1.6 V on each pair of terminals at power-up and with VREF or IBIAS missing.
 - Force inputs. FORCE_2ST holds two-stage mode and FORCE_FVF holds FVF mode, and FORCE_2ST wins if both are high. They are for test only: they let the stability bench hold a mode on either side of the hysteresis band. Two-stage mode held below the falling trip has too little margin (27 to 35 degrees at zero load and 100 pF), so the chip must not use FORCE_2ST to pre-enable two-stage mode.
 
@@ -54,39 +54,39 @@ The top level (cir/ldo.sp) only wires the five blocks, with the estimated capaci
 
 ## Results
 
-Figures are from the whole CI run (`.ci/run`, which runs `signoff run` on every configuration) at commit 8caf739, with ldo_fvf and ldo_pass drawn and extracted (the pass block as Magic's netlist with its fingers merged), ldo_bias, ldo_stage2 and ldo_modecmp as schematics with estimated wire loads, and the routes between the blocks as estimated loads (cir/ldo_routes.sp), unless the Run column names another run. That run ended SIGNOFF FAIL for signoff/ldo.toml: stab at tt (20 and 100 pF) and psr at fast_hot found no operating point, because the solver's transient fallback stopped on a timestep too small. crossings, ldo_fvf and ldo_pass ended SIGNOFF PASS, and the faults check passed. The two benches were changed after that run (the note on stab's transient fallback), and their later runs are named below. Each value is the worst over the three corners, and the corner that gave it is named. Rows marked open stand in signoff/pending.
+Figures are from the whole CI run (`.ci/run`, which runs `signoff run` on every configuration) in a fresh clone of commit f777637, with ldo_fvf and ldo_pass drawn and extracted (the pass block as Magic's netlist with its fingers merged), ldo_bias, ldo_stage2 and ldo_modecmp as schematics with estimated wire loads, and the routes between the blocks as estimated loads (cir/ldo_routes.sp). Every configuration ended SIGNOFF PASS, the faults check passed, and the run took 29 min 55 s on 8 cores, with other work sharing the machine. Each value is the worst over the three corners, and the corner that gave it is named. Rows marked missed are stretch rows, which gate nothing.
 
 | Figure | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| stab.pm_0ma_deg | at least 45 deg | 58.7 | fast_hot, 100 pF | extracted core | CI run at 8caf739, slow_cold and fast_hot; tt in `signoff sim` of stab at tt at db37776 (65.2 deg at 0 mA, 64.5 deg two-stage minimum, 100 pF) |
-| stab.pm_100ua_deg | at least 45 deg | 78.9 | fast_hot, 100 pF | extracted core | as above |
-| stab.pm_1ma_deg | at least 45 deg | 93.7 | fast_hot, 100 pF | extracted core | as above |
-| stab.pm_20ma_deg | at least 45 deg | 95.5 | fast_hot, 100 pF | extracted core | as above |
-| stab.pm_below_fvf_deg, pm_above_fvf_deg | at least 45 deg | 79.4, 86.9 | fast_hot, 100 pF | extracted core | as above |
-| stab.pm_below_2st_deg, pm_above_2st_deg | at least 45 deg | 59.0, 67.9 | fast_hot, 100 pF | extracted core | as above |
-| stab.pm_2st_min_deg (own row) | at least 45 deg | 59.0 | fast_hot, 100 pF | extracted core | as above |
-| stab_replica.pm_deg | at least 45 deg | 85.3 | fast_hot | extracted core | CI run at 8caf739 |
-| step_up.undershoot_mv | at most 250 mV (our aim 235) | 234.0 (213.3 at tt, 188.1 at slow_cold) | fast_hot | extracted core | CI run at 8caf739 |
-| step_up_fast.undershoot_mv (stretch) | at most 250 mV | 412.9, missed | fast_hot | extracted core | CI run at 8caf739 |
-| step_down.overshoot_mv | at most 200 mV | 109.2 | fast_hot | extracted core | CI run at 8caf739 |
-| step_down.settle_us | at most 5 us | 2.24 | fast_hot | extracted core | CI run at 8caf739 |
-| dc.load_reg_mv_per_ma | at most 0.5 mV/mA | 0.091 | fast_hot | extracted core | CI run at 8caf739 |
-| dc.vout_min_v, 3 sigma of 30 samples | at least 1.16 V | 1.1789 | slow_cold | extracted core | CI run at 8caf739 |
-| dc.vout_max_v, 3 sigma of 30 samples | at most 1.24 V | 1.2148 | fast_hot | extracted core | CI run at 8caf739 |
-| psr.psr_100k_db | at least 20 dB (25 stretch) | 20.84 | slow_cold and fast_hot, 1.5 V | extracted core | `signoff sim` of psr at the three corners at e07e994 (20.91 at tt) |
-| iq.iq_ua | at most 80 uA | 78.6 | tt, 1.8 V | extracted core | CI run at 8caf739 |
-| iq.iq_ua, 3 sigma of 30 samples (own stretch row iq_mismatch) | at most 80 uA | 92.1, missed | tt, 1.8 V | extracted core | CI run at 8caf739 |
-| handover.vout_dev_mv (function_tt, function) | at most 40 mV | 32.2 (23.3 at tt) | fast_hot | extracted core | CI run at 8caf739 |
-| handover.switches | exactly 2 | 2 | every corner | extracted core | CI run at 8caf739 |
-| startup.settle_us, 1 and 10 us ramps at 0 and 20 mA | at most 50 us | 28.5 | slow_cold | extracted core | CI run at 8caf739 |
-| startup.peak_mv, the same four cases | at most 200 mV | 42.8 | fast_hot | extracted core | CI run at 8caf739 |
-| stress.lv_stress_max_v (own row lv_stress) | at most 1.6 V | 1.131 | fast_hot | extracted core | CI run at 8caf739 |
-| stress.vout_peak_no_ibias_v (own row) | at most 1.32 V | 0.479 | fast_hot | extracted core | CI run at 8caf739 |
-| model.undershoot_err_pct | at most 20% | 1.35 | tt | model against the extracted core | CI run at 8caf739 |
-| model.undershoot_err_pct (own stretch row, every corner) | at most 20% | 4.51 | slow_cold | model against the extracted core | CI run at 8caf739 |
-| blk_modecmp.hyst_ratio (own rows) | at least 1.4 | 1.501 nominal; 1.456 in 30 samples a corner | slow_cold | schematic | CI run at 8caf739 |
-| blk_modecmp.trip_up_ua (own row) | at most 4 uA | 3.84 in 30 samples a corner | slow_cold | schematic | CI run at 8caf739 |
-| blk_modecmp.trip_dn_ua (own row) | at least 1.2 uA | 1.24 in 30 samples a corner | slow_cold | schematic | CI run at 8caf739 |
+| stab.pm_0ma_deg | at least 45 deg | 58.7 (65.2 at tt) | fast_hot, 100 pF | extracted core | CI run at f777637 |
+| stab.pm_100ua_deg | at least 45 deg | 78.9 | fast_hot, 100 pF | extracted core | CI run at f777637 |
+| stab.pm_1ma_deg | at least 45 deg | 93.7 | fast_hot, 100 pF | extracted core | CI run at f777637 |
+| stab.pm_20ma_deg | at least 45 deg | 95.5 | fast_hot, 100 pF | extracted core | CI run at f777637 |
+| stab.pm_below_fvf_deg, pm_above_fvf_deg | at least 45 deg | 79.4, 86.9 | fast_hot, 100 pF | extracted core | CI run at f777637 |
+| stab.pm_below_2st_deg, pm_above_2st_deg | at least 45 deg | 59.0, 67.9 | fast_hot, 100 pF | extracted core | CI run at f777637 |
+| stab.pm_2st_min_deg (own row) | at least 45 deg | 59.0 | fast_hot, 100 pF | extracted core | CI run at f777637 |
+| stab_replica.pm_deg | at least 45 deg | 85.3 | fast_hot | extracted core | CI run at f777637 |
+| step_up.undershoot_mv | at most 250 mV (our aim 235) | 234.0 (213.3 at tt, 188.1 at slow_cold) | fast_hot | extracted core | CI run at f777637 |
+| step_up_fast.undershoot_mv (stretch) | at most 250 mV | 412.9, missed | fast_hot | extracted core | CI run at f777637 |
+| step_down.overshoot_mv | at most 200 mV | 109.2 | fast_hot | extracted core | CI run at f777637 |
+| step_down.settle_us | at most 5 us | 2.24 | fast_hot | extracted core | CI run at f777637 |
+| dc.load_reg_mv_per_ma | at most 0.5 mV/mA | 0.091 | fast_hot | extracted core | CI run at f777637 |
+| dc.vout_min_v, 3 sigma of 30 samples | at least 1.16 V | 1.1789 | slow_cold | extracted core | CI run at f777637 |
+| dc.vout_max_v, 3 sigma of 30 samples | at most 1.24 V | 1.2148 | fast_hot | extracted core | CI run at f777637 |
+| psr.psr_100k_db | at least 20 dB (25 stretch) | 20.84 (20.91 at tt) | slow_cold and fast_hot, 1.5 V | extracted core | CI run at f777637 |
+| iq.iq_ua | at most 80 uA | 78.6 | tt, 1.8 V | extracted core | CI run at f777637 |
+| iq.iq_ua, 3 sigma of 30 samples (own stretch row iq_mismatch) | at most 80 uA | 92.1, missed | tt, 1.8 V | extracted core | CI run at f777637 |
+| handover.vout_dev_mv (function_tt, function) | at most 40 mV | 32.2 (23.3 at tt) | fast_hot | extracted core | CI run at f777637 |
+| handover.switches | exactly 2 | 2 | every corner | extracted core | CI run at f777637 |
+| startup.settle_us, 1 and 10 us ramps at 0 and 20 mA | at most 50 us | 28.5 | slow_cold | extracted core | CI run at f777637 |
+| startup.peak_mv, the same four cases | at most 200 mV | 42.8 | fast_hot | extracted core | CI run at f777637 |
+| stress.lv_stress_max_v (own row lv_stress) | at most 1.6 V | 1.131 | fast_hot | extracted core | CI run at f777637 |
+| stress.vout_peak_no_ibias_v (own row) | at most 1.32 V | 0.479 | fast_hot | extracted core | CI run at f777637 |
+| model.undershoot_err_pct | at most 20% | 1.35 | tt | model against the extracted core | CI run at f777637 |
+| model.undershoot_err_pct (own stretch row, every corner) | at most 20% | 4.51 | slow_cold | model against the extracted core | CI run at f777637 |
+| blk_modecmp.hyst_ratio (own rows) | at least 1.4 | 1.501 nominal; 1.456 in 30 samples a corner | slow_cold | schematic | CI run at f777637 |
+| blk_modecmp.trip_up_ua (own row) | at most 4 uA | 3.84 in 30 samples a corner | slow_cold | schematic | CI run at f777637 |
+| blk_modecmp.trip_dn_ua (own row) | at least 1.2 uA | 1.24 in 30 samples a corner | slow_cold | schematic | CI run at f777637 |
 
 Printed figures without a row: the delivered 1 us edge reads about 800 ns from 10 to 90% at 20.1 mA/us (step_up: edge_ns, slope_ma_per_us). At fast_hot the load crosses the rising trip (0.215 mA) 41.6 ns before MODE rises and 50.6 ns before M_MAIN carries 1 mA (load_trip_to_mode_ns, load_trip_to_main_ns). The input current less the load at 20 mA is 2.70 to 2.82 mA (step_up: ground_ma, including the bench's 2 uA IBIAS). x stands at least 0.209 V above the fold at 20 mA (dc: x_headroom_v, slow_cold, nominal). The crossings are in doc/crossings.md.
 

@@ -28,5 +28,5 @@ With the comparator's reference at 1.92 units, the held first operating point of
 Newton failed even from the exact solution of the point just solved, because every analysis starts from zero and the eight seeded nets. In a scratch deck at slow_cold, a .nodeset on all 50 named nets of the regulator and the load, taken from an operating point at 20 uA in two-stage mode, made Newton converge in 13 iterations (0.1 s), where gmin stepping had taken 10 s; the same table at tt and fast_hot converged directly at that point but not at 0 or 5 mA.
 
 - stab now copies the levels of each solved job (a trip sweep's last point, or an operating point) into the parameters behind a .nodeset on those 50 nets (alterparam, then reset), and runs its points by mode and load, so each starts from a neighbour. Each point runs twice, the first pass reading the load mirror's ratio there.
-- `signoff sim` of a scratch copy at the three corners (100 pF) printed the same margins as before to the second decimal (tt, fast_hot) and to 0.01 deg (slow_cold), in 170, 143 and 132 s; the committed deck at slow_cold and 20 pF ran in 2 min 57 s, where it had taken about 40 minutes. Only the first operating point of a run, and one or two at a change of mode, still need gmin stepping, source stepping or the transient.
+- `signoff sim` of a scratch copy at the three corners (100 pF) printed the same margins as before within 0.01 deg, in 170, 143 and 132 s. The committed deck at slow_cold and 20 pF ran in 2 min 57 s, where it had taken about 40 minutes, and in the CI run at f777637 the six stab runs took 2.6 to 4.3 minutes each, with the machine shared. Only the first operating point of a run, and one or two at a change of mode, still need gmin stepping, source stepping or the transient.
 - The 110-minute limit is gone.
