@@ -34,10 +34,4 @@ xmgn1 bgoodb bgsense GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p 
 xmgp2 bgood bgoodb VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmgn2 bgood bgoodb GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* WIRE LOADS
-cw1 nbias GND 10f
-cw2 pbias GND 10f
-cw3 vcasn GND 5f
-cw4 scas GND 2f
-cw5 bgoodb GND 2f
 .ends ldo_bias
