@@ -23,9 +23,4 @@ xmkeep mg nbias GND GND sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.7u
 * Both pass gates stay at VIN until bgood rises, so VOUT can't follow a fast VIN ramp.
 xmhx x bgood VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ charges x's 9 pF with a 1 us ramp; small drain on x
 xmhm mg bgood VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ M_MAIN's gate is larger
-
-* WIRE LOADS
-cwd2x d2x GND 5f
-cwd2 d2 GND 5f
-cwsoff soff GND 5f
 .ends ldo_stage2
