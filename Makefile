@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUT_SCRIPTS := $(filter-out layout/view.py layout/merge_fingers.py,$(wildcard layout/*.py))
 GDS := $(patsubst layout/%.py,build/layout/%.gds,$(LAYOUT_SCRIPTS))
-MERGED := build/merged/ldo_pass.spice
+MERGED := build/merged/ldo_pass.spice build/merged/ldo_stage2.spice
 
 .PHONY: all blocks layout layout-pictures test corners mismatch-handover model
 

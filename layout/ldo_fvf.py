@@ -211,7 +211,6 @@ nmos.add([mos("hvn", 1, 0.45, "s2off", "en", "GND")], tie=ptap, tgo=True)
 
 # PMOS COLUMN, RIGHT OF THE CHANNEL
 x_channel = nmos.x_end + 3.0
-print("XCH", nmos.x_end, [b for b in pmos_dummy] if False else "")
 column_x = {net: x_channel + k * COLUMN_PITCH for k, net in enumerate(PORTS + INNER)}
 pmos = Column(max(column_x.values()) + 3.0)
 pmos.y = 9.5  # above the Metal4 lines of the lower capacitors

@@ -92,7 +92,7 @@ Printed figures without a row: the delivered 1 us edge reads about 800 ns from 1
 
 ## Layout
 
-ldo_pass and ldo_fvf are drawn, each by one short KLayout script (layout/ldo_pass.py, layout/ldo_fvf.py) that places the kit's PCells and wires them. `make layout` writes the GDS to build/layout, and `make layout-pictures` draws the pictures below with layout/view.py. Nothing drawn or extracted is committed.
+ldo_pass, ldo_fvf, ldo_bias and ldo_stage2 are drawn, each by one short KLayout script (layout/BLOCK.py) that places the kit's PCells and wires them. `make layout` writes the GDS to build/layout, and `make layout-pictures` draws the pictures below with layout/view.py. Nothing drawn or extracted is committed.
 
 | Block | Size | Matched groups |
 |---|---|---|
@@ -103,7 +103,7 @@ ldo_pass and ldo_fvf are drawn, each by one short KLayout script (layout/ldo_pas
 
 ![ldo_pass](doc/layout_ldo_pass.png) ![ldo_fvf](doc/layout_ldo_fvf.png) ![ldo_bias](doc/layout_ldo_bias.png) ![ldo_stage2](doc/layout_ldo_stage2.png)
 
-Magic lists every finger of the pass arrays as a device of its own (702 in all), which made the stability bench run past its time limit. `make layout` therefore extracts ldo_pass with `signoff extract` and merges the parallel fingers of Magic's netlist into one device each (layout/merge_fingers.py, with all of Magic's wiring capacitance kept), and both configurations simulate that netlist (`extracted`), which signoff's LVS and pex checks compare with the schematic.
+Magic lists every finger of the pass arrays as a device of its own (702 in all), which made the stability bench run past its time limit, and stage 2's arrays as 409. `make layout` therefore extracts ldo_pass and ldo_stage2 with `signoff extract` and merges the parallel fingers of Magic's netlist into one device each (layout/merge_fingers.py, with all of Magic's wiring capacitance kept), and the regulator and block configurations simulate that netlist (`extracted`), which signoff's LVS and pex checks compare with the schematic.
 
 The 20 mA paths are sized by the SG13G2 Process Specification, section 2.15 (Maximum Current Densities, 11 years at 105 C): 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1, 0.4 mA a via from Via1 to Via4 and 1.4 mA a TopVia1. VIN, VMAIN and VOUT leave the pass block on TopMetal1 buses 2.94 um wide (44 mA), each row's drain track is Metal3 of 3.55 to 6.8 um, and the via stacks carry 12.6 mA or more per row (doc/layout_pass.md has the whole table). Extraction has no wire resistance, so no run checks these numbers. ldo_fvf carries no DC current on VOUT.
 
@@ -115,8 +115,8 @@ The design is judged by `signoff`, a tool that the project needs but does not co
 
 | Configuration | What it judges |
 |---|---|
-| signoff/ldo.toml | every locked row and our own rows on the regulator, with ldo_fvf and ldo_pass extracted and the other blocks as schematics |
-| signoff/ldo_pass.toml, signoff/ldo_fvf.toml | DRC, LVS and extraction of each drawn block, and one row on that block alone |
+| signoff/ldo.toml | every locked row and our own rows on the regulator, with the drawn blocks extracted and the others as schematics |
+| signoff/ldo_pass.toml, ldo_fvf.toml, ldo_bias.toml, ldo_stage2.toml | DRC, LVS and extraction of each drawn block, and one row on that block alone |
 | signoff/crossings.toml | the block benches at the crossings of the specification's ranges (doc/crossings.md) |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
@@ -142,8 +142,8 @@ make test   # what CI runs: own tests, make layout, then signoff run on every co
 
 ## Notes
 
-- We simulate schematics with junction areas on every MOS and an estimated wire capacitance on every internal node until a block is drawn. ldo_fvf and ldo_pass are drawn and carry no estimated loads.
-- We hold a mode with the force inputs, never with `.nodeset`, because the comparator has one DC state near its trips. A bench prints a figure only when MODE reads the intended level.
+- We simulate schematics with junction areas on every MOS and an estimated wire capacitance on every internal node until a block is drawn. The drawn blocks carry no estimated loads.
+- We hold a mode with the force inputs, never with `.nodeset`, because the comparator has one DC state near its trips. stab's `.nodeset` only starts Newton from a neighbouring point's levels while a force input holds the mode. A bench prints a figure only when MODE reads the intended level.
 - We take idle currents from a settled transient. A failed operating point silently becomes a transient one and can leave the comparator's latch in between.
 - Decks that signoff runs carry no `.lib` or `.temp` lines. signoff adds the models, the temperature and `vdd` for each corner.
 - The findings of the design review, and the runs that cover them, are in doc/design_review.rst.
