@@ -52,16 +52,27 @@ layout-pictures: $(GDS)
 	done
 
 # CI
-# A failing run does not stop the ones after it, so that the log shows all of them.
+# The configurations run side by side, each into its own log, which is printed whole when all are
+# done. The regulator's run leaves most cores idle in its last minutes, which the others fill.
+# A failing run does not stop the others, so that the log shows all of them.
 test:
 	python3 -m pytest -q -rxX -p no:cacheprovider tests
 	$(MAKE) layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	@status=0; \
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		rm -f build/logs/$$name.status; \
+		( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; \
+	wait; \
+	status=0; \
 	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || status=1; \
+		cat build/logs/$$name.log; \
+		[ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	exit $$status
 
