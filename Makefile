@@ -12,7 +12,7 @@ LAYOUT_SCRIPTS := $(filter-out layout/view.py layout/merge_fingers.py,$(wildcard
 GDS := $(patsubst layout/%.py,build/layout/%.gds,$(LAYOUT_SCRIPTS))
 MERGED := build/merged/ldo_pass.spice build/merged/ldo_stage2.spice
 
-.PHONY: all blocks layout layout-pictures test corners mismatch-handover model
+.PHONY: all blocks layout layout-pictures test corners mismatch-handover model datasheet
 
 # MAIN JOB AT TYPICAL
 # The drawn blocks are simulated as extracted, so their layout is built first.
@@ -50,6 +50,13 @@ layout-pictures: $(GDS)
 	for gds in $(GDS); do \
 		$(KLAYOUT) -r layout/view.py -rd gds=$$gds -rd png=doc/layout_$$(basename $$gds .gds).png || exit 1; \
 	done
+
+# DATASHEET
+# The curves of doc/datasheet.md, drawn from the folders of the last whole run of signoff/ldo.toml
+# (make test, or signoff run), which each picture names. RUN names that run's commit.
+RUN ?= $(shell git rev-parse --short HEAD)
+datasheet:
+	python3 benches/datasheet.py build/signoff/ldo "signoff run signoff/ldo.toml at $(RUN)" doc
 
 # CI
 # The configurations run side by side, each into its own log, which is printed whole when all are

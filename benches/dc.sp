@@ -26,12 +26,13 @@ iload 0 reference dc 0
 
 .control
 set filetype=ascii
-save v(vout) i(vload) v(xldo.x) v(xldo.xfvf.fold)
+* The input current is kept for the datasheet's ground current against load.
+save v(vout) i(vload) v(xldo.x) v(xldo.xfvf.fold) i(vin)
 dc iload 0 60u 2u
-write dc_fvf.raw v(vout) i(vload) v(xldo.x) v(xldo.xfvf.fold)
+write dc_fvf.raw v(vout) i(vload) v(xldo.x) v(xldo.xfvf.fold) i(vin)
 alter vforce_fvf dc = 0
 alter vforce_2st dc = 1.2
 dc iload 2.195m 5u -15u
-write dc_2st.raw v(vout) i(vload) v(xldo.x) v(xldo.xfvf.fold)
+write dc_2st.raw v(vout) i(vload) v(xldo.x) v(xldo.xfvf.fold) i(vin)
 .endc
 .end
