@@ -83,9 +83,4 @@ xmn3 en enb GND GND sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u 
 xmp4 MODE enb VOUT VOUT sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ HV because enb swings to VIN; off with enb at VIN, since its gate is then above VOUT
 xmn4 MODE enb GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 100 fF pin load
 
-* WIRE LOADS
-cw1 det GND 5f
-cw2 sink GND 5f
-cw3 hyst GND 5f
-cw4 n1 GND 5f
 .ends ldo_modecmp

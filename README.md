@@ -98,8 +98,9 @@ ldo_pass and ldo_fvf are drawn, each by one short KLayout script (layout/ldo_pas
 |---|---|---|
 | ldo_pass | 70.5 x 72.6 um | M_MAIN with Ms_main at its centre and Mpd spread through it (common centroid), M_SUB with Ms_sub at its centre, dummies at every row's ends |
 | ldo_fvf | 25,690 um2 | Mc1 around Mc2 and Mc3, the fold sink against its replica stack, the x load against its replica stack, the replica amplifier's pair and its loads, dummies at every row's ends; the six MIM capacitors over the devices |
+| ldo_modecmp | 3,696 um2 | the input diode's five units spread through the gain-of-5 mirror's 25 on one centroid, with the middle row shifted by three quarters of a unit, and the local diode, reference and hysteresis units in one row, symmetric about its centre, dummies at every row's ends |
 
-![ldo_pass](doc/layout_ldo_pass.png) ![ldo_fvf](doc/layout_ldo_fvf.png)
+![ldo_pass](doc/layout_ldo_pass.png) ![ldo_fvf](doc/layout_ldo_fvf.png) ![ldo_modecmp](doc/layout_ldo_modecmp.png)
 
 Magic lists every finger of the pass arrays as a device of its own (702 in all), which made the stability bench run past its time limit. `make layout` therefore extracts ldo_pass with `signoff extract` and merges the parallel fingers of Magic's netlist into one device each (layout/merge_fingers.py, with all of Magic's wiring capacitance kept), and both configurations simulate that netlist (`extracted`), which signoff's LVS and pex checks compare with the schematic.
 
