@@ -92,7 +92,7 @@ Printed figures without a row: the delivered 1 us edge reads about 800 ns from 1
 
 ## Layout
 
-ldo_pass, ldo_fvf, ldo_bias and ldo_stage2 are drawn, each by one short KLayout script (layout/BLOCK.py) that places the kit's PCells and wires them. `make layout` writes the GDS to build/layout, and `make layout-pictures` draws the pictures below with layout/view.py. Nothing drawn or extracted is committed.
+All five blocks are drawn, each by one short KLayout script (layout/BLOCK.py) that places the kit's PCells and wires them. `make layout` writes the GDS to build/layout, and `make layout-pictures` draws the pictures below with layout/view.py. Nothing drawn or extracted is committed.
 
 | Block | Size | Matched groups |
 |---|---|---|
@@ -100,8 +100,9 @@ ldo_pass, ldo_fvf, ldo_bias and ldo_stage2 are drawn, each by one short KLayout 
 | ldo_fvf | 25,690 um2 | Mc1 around Mc2 and Mc3, the fold sink against its replica stack, the x load against its replica stack, the replica amplifier's pair and its loads, dummies at every row's ends; the six MIM capacitors over the devices |
 | ldo_bias | 6,206 um2 | the NMOS units of xmin, xmps, xmnd and xmca at the centre of the bleed's 33 units in two point-mirrored rows, the PMOS units of xmpd and xmns around xmcs in the VIN well with the half unit xmgu beside them, dummies at every row's ends |
 | ldo_stage2 | 9,980 um2 | xmn1 spread through xmn2 in one row mirrored about its centre (common centroid) with xmnk beside it, M2 in M_SUB's 3 um fingers with its switch beside it, I_off in ten rows of fifteen units, dummies at every row's ends |
+| ldo_modecmp | 3,696 um2 | the input diode's five units spread through the gain-of-5 mirror's 25 on one centroid, with the middle row shifted by three quarters of a unit, and the local diode, reference and hysteresis units in one row, symmetric about its centre, dummies at every row's ends |
 
-![ldo_pass](doc/layout_ldo_pass.png) ![ldo_fvf](doc/layout_ldo_fvf.png) ![ldo_bias](doc/layout_ldo_bias.png) ![ldo_stage2](doc/layout_ldo_stage2.png)
+![ldo_pass](doc/layout_ldo_pass.png) ![ldo_fvf](doc/layout_ldo_fvf.png) ![ldo_bias](doc/layout_ldo_bias.png) ![ldo_stage2](doc/layout_ldo_stage2.png) ![ldo_modecmp](doc/layout_ldo_modecmp.png)
 
 Magic lists every finger of the pass arrays as a device of its own (702 in all), which made the stability bench run past its time limit, and stage 2's arrays as 409. `make layout` therefore extracts ldo_pass and ldo_stage2 with `signoff extract` and merges the parallel fingers of Magic's netlist into one device each (layout/merge_fingers.py, with all of Magic's wiring capacitance kept), and the regulator and block configurations simulate that netlist (`extracted`), which signoff's LVS and pex checks compare with the schematic.
 
@@ -115,8 +116,8 @@ The design is judged by `signoff`, a tool that the project needs but does not co
 
 | Configuration | What it judges |
 |---|---|
-| signoff/ldo.toml | every locked row and our own rows on the regulator, with the drawn blocks extracted and the others as schematics |
-| signoff/ldo_pass.toml, ldo_fvf.toml, ldo_bias.toml, ldo_stage2.toml | DRC, LVS and extraction of each drawn block, and one row on that block alone |
+| signoff/ldo.toml | every locked row and our own rows on the regulator, with every block extracted and the routes between them as estimated loads |
+| signoff/ldo_pass.toml, ldo_fvf.toml, ldo_bias.toml, ldo_stage2.toml, ldo_modecmp.toml | DRC, LVS and extraction of each block, and one row on that block alone |
 | signoff/crossings.toml | the block benches at the crossings of the specification's ranges (doc/crossings.md) |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
