@@ -156,3 +156,7 @@ The step benches and stab were not run at the crossings.
 | ff_wcs | 31.7 | 2 | 1.2009 | 1.2046 | 0.011 | 0.945 |
 
 With 20 ns steps the handover at ff_wcs stopped with 'timestep too small' at node vref 1 us into the ramp, before its mode change, as sample 9 of the handover with mismatch did at tt (doc/handover_mismatch.md); at the other three crossings it read within 0.1 mV of the figures above. The block rows of signoff/crossings.toml do not use ldo_fvf, and the step benches and stab were not run at the crossings.
+
+## With every block drawn
+
+signoff/crossings.toml now simulates the drawn blocks as extracted, as signoff/ldo.toml does, because the schematics no longer carry estimated wire loads. `signoff sim signoff/crossings.toml blk_modecmp --corner ss_hot_low` on the extracted comparator read a decision delay of 9.70 ns (9.32 to 10.08 ns over 30 mismatch samples, which no row limits), a rising trip of at most 3.60 uA and a falling trip of at least 1.47 uA over the samples, and a hysteresis ratio of 1.488 (1.458 at least over the samples). The other crossings and rows were left to the whole run.
