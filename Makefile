@@ -12,7 +12,7 @@ LAYOUT_SCRIPTS := $(filter-out layout/view.py layout/merge_fingers.py,$(wildcard
 GDS := $(patsubst layout/%.py,build/layout/%.gds,$(LAYOUT_SCRIPTS))
 MERGED := build/merged/ldo_pass.spice build/merged/ldo_stage2.spice
 
-.PHONY: all blocks layout layout-pictures test corners mismatch-handover model datasheet
+.PHONY: all blocks layout layout-pictures test corners mismatch-handover model datasheet route-loads
 
 # MAIN JOB AT TYPICAL
 # The drawn blocks are simulated as extracted, so their layout is built first.
@@ -50,6 +50,16 @@ layout-pictures: $(GDS)
 	for gds in $(GDS); do \
 		$(KLAYOUT) -r layout/view.py -rd gds=$$gds -rd png=doc/layout_$$(basename $$gds .gds).png || exit 1; \
 	done
+
+# ROUTE LOADS
+# cir/ldo_routes.sp from the drawn top level's extraction less the blocks' own, for the regulator's
+# benches, which simulate the blocks one by one. Run after the top level changes.
+BLOCKS := ldo_bias ldo_fvf ldo_stage2 ldo_modecmp ldo_pass
+route-loads: layout
+	$(SIGNOFF) extract signoff/ldo_top.toml ldo -D merged=
+	for block in $(BLOCKS); do $(SIGNOFF) extract signoff/$$block.toml $$block -D merged= || exit 1; done
+	python3 layout/route_loads.py cir/ldo_routes.sp "signoff extract of the top level at $(RUN)" \
+		build/extracted/ldo.spice cir/ldo_drawn.sp $(foreach block,$(BLOCKS),$(block)=build/extracted/$(block).spice)
 
 # DATASHEET
 # The curves of doc/datasheet.md, drawn from the folders of the last whole run of signoff/ldo.toml
