@@ -57,7 +57,8 @@ layout-pictures: $(GDS)
 BLOCKS := ldo_bias ldo_fvf ldo_stage2 ldo_modecmp ldo_pass
 route-loads: layout
 	$(SIGNOFF) extract signoff/ldo_top.toml ldo -D merged=
-	for block in $(BLOCKS); do $(SIGNOFF) extract signoff/$$block.toml $$block -D merged= || exit 1; done
+	for block in ldo_bias ldo_fvf ldo_modecmp; do $(SIGNOFF) extract signoff/$$block.toml $$block || exit 1; done
+	for block in ldo_stage2 ldo_pass; do $(SIGNOFF) extract signoff/$$block.toml $$block -D merged= || exit 1; done
 	python3 layout/route_loads.py cir/ldo_routes.sp "signoff extract of the top level at $(RUN)" \
 		build/extracted/ldo.spice cir/ldo_drawn.sp $(foreach block,$(BLOCKS),$(block)=build/extracted/$(block).spice)
 
