@@ -4,7 +4,7 @@ The first draw of ldo_modecmp put 20 fF of wiring on det and decided 11.81 ns af
 
 ## Cause
 
-det swings from VIN down through the first inverter's threshold on less than 1 uA of difference current, so every femtofarad on it adds delay. Scratch copies of the schematic at fast_hot read 8.67 ns with no wiring, 9.08 ns with det's devices alone, 10.46 ns with 15 fF on det, and 9.87 ns with 15 fF on n1; 20 fF more on isns, sink or enb moved the delay by at most 0.5 ns. Magic's sidewall coupling at 0.4 um spacing made det's long drops and their neighbours the largest part.
+det swings from VIN down through the first inverter's threshold on less than 1 uA of difference current, so every femtofarad on it adds delay. Scratch copies of the schematic at fast_hot read 8.67 ns with no wire loads, 9.08 ns with every old estimate but det's, 10.46 ns with 15 fF on det and 9.87 ns with 15 fF on n1; 20 fF more on isns, sink or enb moved the delay by at most 0.5 ns. Magic's sidewall coupling at 0.4 um spacing made det's long drops and their neighbours the largest part.
 
 ## Fix
 
