@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUT_SCRIPTS := $(filter-out layout/view.py layout/merge_fingers.py,$(wildcard layout/*.py))
 GDS := $(patsubst layout/%.py,build/layout/%.gds,$(LAYOUT_SCRIPTS))
-MERGED := build/merged/ldo_pass.spice build/merged/ldo_stage2.spice
+MERGED := build/merged/ldo_pass.spice build/merged/ldo_stage2.spice build/merged/ldo.spice
 
 .PHONY: all blocks layout layout-pictures test corners mismatch-handover model datasheet route-loads
 
@@ -41,10 +41,17 @@ build/layout/%.gds: layout/%.py
 	mkdir -p build/layout
 	$(KLAYOUT) -r $< -rd out=$@
 
+build/layout/ldo.gds: $(patsubst %,build/layout/%.gds,ldo_bias ldo_fvf ldo_stage2 ldo_modecmp ldo_pass)
+
 # Magic's netlist of a drawn array, with its fingers merged, is the one that the benches simulate.
 build/merged/%.spice: build/layout/%.gds layout/merge_fingers.py
 	$(SIGNOFF) extract signoff/$*.toml $* -D merged=
 	python3 layout/merge_fingers.py build/extracted/$*.spice $@
+
+# The whole regulator's configuration is signoff/ldo_top.toml, because signoff/ldo.toml is the models one.
+build/merged/ldo.spice: build/layout/ldo.gds layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/ldo_top.toml ldo -D merged=
+	python3 layout/merge_fingers.py build/extracted/ldo.spice $@
 
 layout-pictures: $(GDS)
 	for gds in $(GDS); do \

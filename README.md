@@ -101,12 +101,13 @@ All five blocks are drawn, each by one short KLayout script (layout/BLOCK.py) th
 | ldo_bias | 6,206 um2 | the NMOS units of xmin, xmps, xmnd and xmca at the centre of the bleed's 33 units in two point-mirrored rows, the PMOS units of xmpd and xmns around xmcs in the VIN well with the half unit xmgu beside them, dummies at every row's ends |
 | ldo_stage2 | 9,980 um2 | xmn1 spread through xmn2 in one row mirrored about its centre (common centroid) with xmnk beside it, M2 in M_SUB's 3 um fingers with its switch beside it, I_off in ten rows of fifteen units, dummies at every row's ends |
 | ldo_modecmp | 3,696 um2 | the input diode's five units spread through the gain-of-5 mirror's 25 on one centroid, with the middle row shifted by three quarters of a unit, and the local diode, reference and hysteresis units in one row, symmetric about its centre, dummies at every row's ends |
+| ldo | 181.9 x 361.0 um | no group of its own, only the five blocks, with ldo_pass mirrored and ldo_bias turned so that their ports face one channel of routes |
 
-![ldo_pass](doc/layout_ldo_pass.png) ![ldo_fvf](doc/layout_ldo_fvf.png) ![ldo_bias](doc/layout_ldo_bias.png) ![ldo_stage2](doc/layout_ldo_stage2.png) ![ldo_modecmp](doc/layout_ldo_modecmp.png)
+![ldo_pass](doc/layout_ldo_pass.png) ![ldo_fvf](doc/layout_ldo_fvf.png) ![ldo_bias](doc/layout_ldo_bias.png) ![ldo_stage2](doc/layout_ldo_stage2.png) ![ldo_modecmp](doc/layout_ldo_modecmp.png) ![ldo](doc/layout_ldo.png)
 
 Magic lists every finger of the pass arrays as a device of its own (702 in all), which made the stability bench run past its time limit, and stage 2's arrays as 409. `make layout` therefore extracts ldo_pass and ldo_stage2 with `signoff extract` and merges the parallel fingers of Magic's netlist into one device each (layout/merge_fingers.py, with all of Magic's wiring capacitance kept), and the regulator and block configurations simulate that netlist (`extracted`), which signoff's LVS and pex checks compare with the schematic.
 
-The 20 mA paths are sized by the SG13G2 Process Specification, section 2.15 (Maximum Current Densities, 11 years at 105 C): 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1, 0.4 mA a via from Via1 to Via4 and 1.4 mA a TopVia1. VIN, VMAIN and VOUT leave the pass block on TopMetal1 buses 2.94 um wide (44 mA), each row's drain track is Metal3 of 3.55 to 6.8 um, and the via stacks carry 12.6 mA or more per row (doc/layout_pass.md has the whole table). Extraction has no wire resistance, so no run checks these numbers. ldo_fvf carries no DC current on VOUT.
+The 20 mA paths are sized by the SG13G2 Process Specification, section 2.15 (Maximum Current Densities, 11 years at 105 C): 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1, 0.4 mA a via from Via1 to Via4 and 1.4 mA a TopVia1. VIN, VMAIN and VOUT leave the pass block on TopMetal1 buses 2.94 um wide (44 mA), each row's drain track is Metal3 of 3.55 to 6.8 um, and the via stacks carry 12.6 mA or more per row (doc/layout_pass.md has the whole table). In the top level the VIN pin sits on the pass block's own bus, VOUT runs from the two joined buses to its pin on a TopMetal1 line 10 um wide (150 mA) with no via on either path, and GND runs on 1.6 um of Metal3 and Metal4 (3.2 mA) with 9 vias at each junction against at most 2.8 mA. Extraction has no wire resistance, so no run checks these numbers. ldo_fvf carries no DC current on VOUT.
 
 The kit's DRC deck that signoff's drc check runs holds the latch-up rules LU.a and LU.b and the wide-metal spacing rules (M1.e, M1.f, M2.e, M2.f and TopMetal2's), so we write no script of our own for them. The layout scripts place the well and substrate ties within 20 um of every active area and space wide lines by construction, and the deck judges them.
 
