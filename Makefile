@@ -8,7 +8,7 @@ BLOCK_BENCHES := blk_bias blk_fvf blk_stage2 blk_modecmp blk_pass
 CORNERS := tt,slow_cold,fast_hot
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-LAYOUT_SCRIPTS := $(filter-out layout/view.py layout/merge_fingers.py,$(wildcard layout/*.py))
+LAYOUT_SCRIPTS := $(filter-out layout/view.py layout/merge_fingers.py layout/route_loads.py,$(wildcard layout/*.py))
 GDS := $(patsubst layout/%.py,build/layout/%.gds,$(LAYOUT_SCRIPTS))
 MERGED := build/merged/ldo_pass.spice build/merged/ldo_stage2.spice build/merged/ldo.spice
 

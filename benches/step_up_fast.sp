@@ -1,7 +1,7 @@
-Regulator load step from 0 to 20 mA with a 200 ns edge
+Regulator load step from 0 to 20 mA, its edge set by the parameter edge (200 ns)
 .include cir/ldo.sp
 .include benches/fixture.sp
-.param vdd=1.8 cload=100p
+.param vdd=1.8 cload=100p edge=200n
 
 vin VIN 0 dc {vdd}
 xenv VIN VREF IBIAS MODE 0 bench_env
@@ -13,7 +13,7 @@ cload VOUT 0 {cload}
 vload VOUT load dc 0
 xload load reference 0 load_sink
 vlref drive reference dc 0
-iload 0 drive pwl(0 0 10u 0 10.2u 2m)
+iload 0 drive pwl(0 0 10u 0 {10u+edge} 2m)
 
 .control
 set filetype=ascii
