@@ -28,7 +28,7 @@ aarfvfregulator is a 1.2 V output-capacitorless LDO on IHP SG13G2 for an always-
                 +-------------+
 ```
 
-The top level (cir/ldo.sp) only wires the five blocks, with the estimated capacitance of the routes between them (cir/ldo_routes.sp) until the top level is drawn. VSNS is joined to VOUT at the load, and the loop-gain benches place the Tian probe between the two, so every loop crosses the probe in both modes.
+The top level (cir/ldo.sp) only wires the five blocks, with the capacitance of the routes between them as drawn (cir/ldo_routes.sp, written by `make route-loads` from the extracted top level less the blocks' own extractions). cir/ldo_drawn.sp is the same top level without those loads, the schematic that LVS compares with the drawn regulator. VSNS is joined to VOUT at the load, and the loop-gain benches place the Tian probe between the two, so every loop crosses the probe in both modes.
 
 ## Operation
 
@@ -105,7 +105,7 @@ All five blocks are drawn, each by one short KLayout script (layout/BLOCK.py) th
 
 ![ldo_pass](doc/layout_ldo_pass.png) ![ldo_fvf](doc/layout_ldo_fvf.png) ![ldo_bias](doc/layout_ldo_bias.png) ![ldo_stage2](doc/layout_ldo_stage2.png) ![ldo_modecmp](doc/layout_ldo_modecmp.png) ![ldo](doc/layout_ldo.png)
 
-Magic lists every finger of the pass arrays as a device of its own (702 in all), which made the stability bench run past its time limit, and stage 2's arrays as 409. `make layout` therefore extracts ldo_pass and ldo_stage2 with `signoff extract` and merges the parallel fingers of Magic's netlist into one device each (layout/merge_fingers.py, with all of Magic's wiring capacitance kept), and the regulator and block configurations simulate that netlist (`extracted`), which signoff's LVS and pex checks compare with the schematic.
+Magic lists every finger of the pass arrays as a device of its own (702 in all), which made the stability bench run past its time limit, and stage 2's arrays as 409. `make layout` therefore extracts ldo_pass, ldo_stage2 and the whole regulator with `signoff extract` and merges the parallel fingers of Magic's netlist into one device each (layout/merge_fingers.py, with all of Magic's wiring capacitance kept), and the configurations simulate that netlist (`extracted`), which signoff's LVS and pex checks compare with the schematic.
 
 The 20 mA paths are sized by the SG13G2 Process Specification, section 2.15 (Maximum Current Densities, 11 years at 105 C): 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1, 0.4 mA a via from Via1 to Via4 and 1.4 mA a TopVia1. VIN, VMAIN and VOUT leave the pass block on TopMetal1 buses 2.94 um wide (44 mA), each row's drain track is Metal3 of 3.55 to 6.8 um, and the via stacks carry 12.6 mA or more per row (doc/layout_pass.md has the whole table). In the top level the VIN pin sits on the pass block's own bus, VOUT runs from the two joined buses to its pin on a TopMetal1 line 10 um wide (150 mA) with no via on either path, and GND runs on 1.6 um of Metal3 and Metal4 (3.2 mA) with 9 vias at each junction against at most 2.8 mA. Extraction has no wire resistance, so no run checks these numbers. ldo_fvf carries no DC current on VOUT.
 
@@ -117,8 +117,9 @@ The design is judged by `signoff`, a tool that the project needs but does not co
 
 | Configuration | What it judges |
 |---|---|
-| signoff/ldo.toml | every locked row and our own rows on the regulator, with every block extracted and the routes between them as estimated loads |
+| signoff/ldo.toml | every locked row and our own rows on the regulator, with every block extracted and the routes between them as the capacitances read from the drawn top level |
 | signoff/ldo_pass.toml, ldo_fvf.toml, ldo_bias.toml, ldo_stage2.toml, ldo_modecmp.toml | DRC, LVS and extraction of each block, and one row on that block alone |
+| signoff/ldo_top.toml | DRC, LVS and extraction of the whole regulator as drawn, and on its extracted netlist the rows that the routes between the blocks can move: stab, the 1 us step, handover, psr and stress, held to the specification's limits |
 | signoff/crossings.toml | the block benches at the crossings of the specification's ranges (doc/crossings.md) |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.

@@ -39,7 +39,7 @@ This note records how the first transistor-level circuit differs from the plan t
 
 ## Routes between the blocks
 
-- cir/ldo_routes.sp puts estimated route capacitance on x, mg, isns, en, enb, bgood and the bias nets until the top level is drawn. cir/ldo.sp and the benches that wire the blocks themselves (step_up, stab_replica) instantiate it.
+- cir/ldo_routes.sp puts the route capacitance of the drawn top level on x, mg, isns, en, enb, bgood and the bias nets (make route-loads: the extracted top level less the blocks' own extractions). cir/ldo.sp and the benches that wire the blocks themselves (step_up, stab_replica) instantiate it.
 
 ## Operating point
 
