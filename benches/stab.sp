@@ -11,13 +11,14 @@ vforcefvf forcefvf 0 dc 0
 
 * TRIP SWEEPS
 * Each sweep starts from an operating point with its mode held, releases the force input at its first
-* load (from 1 to 2 on its sweep source) and only then moves the load (from 2 to 3), so the solver
-* carries the held state along the sweep. Both sweep sources rest at 0, where these add nothing.
+* load (from 1 to 1.2 on its sweep source) and only then moves the load between zero and 0.6 mA (from
+* 1.2 to 2.2), well past every trip, so the solver carries the held state along the sweep. Both sweep
+* sources rest at 0, where these add nothing.
 vup up 0 dc 0
 vdown down 0 dc 0
-bforcefvf FORCE_FVF forcefvf v = v(up) > 0.5 ? 1.2*max(0, 2 - v(up)) : 0
-bforce2st FORCE_2ST force2st v = v(down) > 0.5 ? 1.2*max(0, 2 - v(down)) : 0
-bsweep 0 reference i = (v(up) > 0.5 ? 200u*max(0, v(up) - 2) : 0) + (v(down) > 0.5 ? 200u*min(1, 3 - v(down)) : 0)
+bforcefvf FORCE_FVF forcefvf v = v(up) > 0.5 ? 6*max(0, 1.2 - v(up)) : 0
+bforce2st FORCE_2ST force2st v = v(down) > 0.5 ? 6*max(0, 1.2 - v(down)) : 0
+bsweep 0 reference i = (v(up) > 0.5 ? 60u*max(0, v(up) - 1.2) : 0) + (v(down) > 0.5 ? 60u*min(1, 2.2 - v(down)) : 0)
 cload VOUT 0 {cload}
 
 * OPERATING-POINT SEEDS
@@ -25,13 +26,35 @@ cload VOUT 0 {cload}
 * section copies them into these parameters after each point (alterparam, then reset), and the
 * .nodeset hands them to the solver. Started from zero, Newton failed at almost every point, and gmin
 * stepping, source stepping or the transient fallback took 5 to 35 s an operating point, about 40
-* minutes a run at slow_cold. The start values are the levels at zero load in FVF mode at tt, those
-* that follow VIN written against it. A seed sets where Newton starts, not where it ends.
-.param s1=1.2 s2=1.2 s3=0 s4=1.2 s5=0.40 s6=0.40 s7=0.40 s8=0.40 s9=0.66 s10=0.72 s11={vdd} s12=0
-+ s13={vdd} s14=0 s15={vdd-0.33} s16=0.72 s17={vdd-0.82} s18=0.92 s19=0.54 s20={vdd-0.56} s21=0
-+ s22={vdd-0.03} s23=0.16 s24=0.31 s25=1.2 s26=1.2 s27=0.21 s28=0.23 s29=0.20 s30=0.19 s31=1.25
-+ s32={vdd-0.66} s33=0.74 s34=1.2 s35=0.37 s36=0.37 s37=0.04 s38=0 s39={vdd-0.04} s40=0.26 s41=1.2
-+ s42={vdd-0.62} s43={vdd} s44={vdd} s45={vdd-0.82} s46=0 s47={vdd-0.46} s48=0 s49={vdd} s50={vdd}
+* minutes a run at slow_cold. The start values are the levels at zero load in FVF mode at slow_cold,
+* tt and fast_hot, told apart by vdd (1.5, 1.8 and 2.0 V) and weighted by a parabola in it, because
+* from the tt levels the first operating point at slow_cold needed gmin and source stepping. A seed
+* sets where Newton starts, not where it ends.
+.param wslow={(vdd-1.8)*(vdd-2)/0.15} wtyp={(vdd-1.5)*(2-vdd)/0.06} wfast={(vdd-1.5)*(vdd-1.8)/0.1}
+.param s1={1.1946*wslow+1.199*wtyp+1.2012*wfast} s2={1.1946*wslow+1.199*wtyp+1.2012*wfast}
++ s3={0*wslow+0*wtyp+0*wfast} s4={1.1946*wslow+1.199*wtyp+1.2012*wfast}
++ s5={0.5581*wslow+0.4037*wtyp+0.212*wfast} s6={0.5237*wslow+0.4037*wtyp+0.212*wfast}
++ s7={0.5581*wslow+0.4037*wtyp+0.212*wfast} s8={0.5581*wslow+0.4037*wtyp+0.212*wfast}
++ s9={0.5375*wslow+0.6574*wtyp+0.7957*wfast} s10={0.8097*wslow+0.7215*wtyp+0.6159*wfast}
++ s11={1.5*wslow+1.8*wtyp+2*wfast} s12={0*wslow+0*wtyp+0*wfast} s13={1.5*wslow+1.8*wtyp+2*wfast}
++ s14={0.0002*wslow+0.0002*wtyp+0.0003*wfast} s15={0.9864*wslow+1.4717*wtyp+1.8944*wfast}
++ s16={0.8079*wslow+0.7231*wtyp+0.6201*wfast} s17={0.5752*wslow+0.9777*wtyp+1.3033*wfast}
++ s18={0.9927*wslow+0.9242*wtyp+0.8463*wfast} s19={0.5073*wslow+0.5372*wtyp+0.587*wfast}
++ s20={0.7982*wslow+1.2417*wtyp+1.6145*wfast} s21={0*wslow+0*wtyp+0*wfast}
++ s22={1.489*wslow+1.7704*wtyp+1.9518*wfast} s23={0.1434*wslow+0.1551*wtyp+0.1726*wfast}
++ s24={0.3683*wslow+0.3101*wtyp+0.2465*wfast} s25={1.1946*wslow+1.199*wtyp+1.2012*wfast}
++ s26={1.1946*wslow+1.199*wtyp+1.2012*wfast} s27={0.1784*wslow+0.2117*wtyp+0.247*wfast}
++ s28={0.1987*wslow+0.2261*wtyp+0.2569*wfast} s29={0.1886*wslow+0.2002*wtyp+0.1923*wfast}
++ s30={0.1817*wslow+0.1936*wtyp+0.1848*wfast} s31={1.3174*wslow+1.253*wtyp+1.1926*wfast}
++ s32={0.7098*wslow+1.1387*wtyp+1.4971*wfast} s33={0.4116*wslow+0.7401*wtyp+0.8189*wfast}
++ s34={1.1946*wslow+1.199*wtyp+1.2012*wfast} s35={0.2991*wslow+0.3701*wtyp+0.4543*wfast}
++ s36={0.2986*wslow+0.3701*wtyp+0.4544*wfast} s37={0.0364*wslow+0.0412*wtyp+0.0475*wfast}
++ s38={0*wslow+0*wtyp+0*wfast} s39={1.4623*wslow+1.7562*wtyp+1.9493*wfast}
++ s40={0.143*wslow+0.2558*wtyp+0.3808*wfast} s41={1.1973*wslow+1.1996*wtyp+1.2009*wfast}
++ s42={0.7504*wslow+1.1803*wtyp+1.5361*wfast} s43={1.5*wslow+1.8*wtyp+2*wfast}
++ s44={1.5*wslow+1.8*wtyp+2*wfast} s45={0.5688*wslow+0.9752*wtyp+1.3041*wfast}
++ s46={0*wslow+0*wtyp+0*wfast} s47={0.9377*wslow+1.3354*wtyp+1.5259*wfast}
++ s48={0*wslow+0*wtyp+0*wfast} s49={1.5*wslow+1.8*wtyp+2*wfast} s50={1.5*wslow+1.8*wtyp+2*wfast}
 .nodeset v(vout)={s1} v(vsns)={s2} v(mode)={s3} v(load)={s4} v(reference)={s5} v(xload.foot)={s6}
 + v(xload.gate)={s7} v(xload.gated)={s8} v(xload.tail)={s9} v(ibias)={s10} v(xldo.bgood)={s11}
 + v(xldo.en)={s12} v(xldo.enb)={s13} v(xldo.isns)={s14} v(xldo.mg)={s15} v(xldo.nbias)={s16}
@@ -99,16 +122,16 @@ while job < 2*length(order) + 2
 
   * TRIP CURRENTS
   * MODE is read against half of VOUT, which holds whether MODE swings to VOUT or to VIN. The rising
-  * sweep ends at 2 mA in two-stage mode, where the falling one starts.
+  * sweep ends at 0.6 mA in two-stage mode, where the falling one starts. Steps of 0.6 uA of load.
   if job = 0
-    dc vup 1 3 0.0005
+    dc vup 1 2.2 0.001
     write stab_up.raw i(vload) v(mode) v(vout)
     let mode_share = v(mode)/v(vout)
     meas dc rise_load find i(vload) when mode_share=0.5 rise=1
     let trip_rise = rise_load
   end
   if job = 1
-    dc vdown 1 3 0.0005
+    dc vdown 1 2.2 0.001
     write stab_down.raw i(vload) v(mode) v(vout)
     let mode_share = v(mode)/v(vout)
     meas dc fall_load find i(vload) when mode_share=0.5 fall=1

@@ -264,3 +264,63 @@ Held on the design with ldo_fvf and ldo_pass drawn and extracted, after a clean-
      - low
      - Printed, not reduced. Every branch copies the one IBIAS mirror, so the spread is the bias bank's, and the repairs above did not change that bank's diodes. The stretch row reads 92.1 uA at 3 sigma (30 samples at tt), missed, and iq reads 78.6 uA without mismatch.
      - iq with 30 samples at tt (own stretch row iq_mismatch, 3 sigma, at most 80 uA)
+
+Faults found while drawing the rest
+-----------------------------------
+
+Found while ldo_bias, ldo_stage2, ldo_modecmp and the top level were drawn, and while CI was brought back within its time. Figures are from the CI run at fe1db08 (``.ci/run``, every configuration) unless another run is named. That run passed every configuration except signoff/ldo.toml, which failed on the two faults below marked D2 and D3 and took 33 min 58 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * -
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - stab's operating points took 5 to 35 s each, because Newton started from zero and fell back to gmin stepping, source stepping or a whole power-up. stab at slow_cold ran about 40 minutes and held CI over 30 minutes.
+     - medium
+     - Fixed. Each point starts Newton from its neighbour's levels through a .nodeset on 50 nets (note on stab's transient fallback). The six stab runs took 2.6 to 4.3 minutes each in the CI run at f777637, which was green in 29 min 55 s.
+     - stab at every corner (CI time)
+   * - D2
+     - stab's falling trip sweep at slow_cold and 20 pF started at 2 mA with two-stage mode held. Its first operating point fell back to the transient from zero, which stopped on a timestep too small, so every stab row had no value there.
+     - high
+     - Fixed. The sweeps run between zero and 0.6 mA, still well past every trip, in 1200 points each instead of 4000, and the seeds are the zero-load FVF levels at the three sign-off corners, told apart by vdd. ``signoff sim`` of stab at every corner and load at 8b8c2a1 completed every point on signoff/ldo.toml and on signoff/ldo_top.toml. The rising sweep's trip and the falling sweep's first point at slow_cold still need gmin stepping or the transient, so this stays the solver's weak spot.
+     - stab at every corner and load
+   * - D3
+     - The comparator's two planted faults patched its schematic, but the regulator now simulates the drawn comparator, so neither fault changed a figure. Rewritten as slips in its layout script, the whole regulator's extraction refused them in the fault's build.
+     - high
+     - Fixed. The faults are slips in layout/ldo_modecmp.py (the hysteresis switch's gate on VIN, five mirror units drawn as dummies), and their build makes the comparator's GDS alone. ``signoff sim`` of blk_modecmp at tt on each patched copy read a hysteresis ratio of 1.007 and a rising trip of 3.52 uA (2.81 without the fault).
+     - faults check of signoff/ldo.toml
+   * - D4
+     - The first draw of ldo_modecmp decided in 11.81 ns at fast_hot, against the 10 ns that the step's budget gives the comparator.
+     - medium
+     - Fixed. det runs as one short track under the reference row (note on the drawn comparator's decision delay). 8.80 to 9.28 ns at the sign-off corners and 9.70 ns at ss_hot_low on the extracted block. One of 30 mismatch samples at ss_hot_low reads 10.08 ns, and no row limits the delay over mismatch; the undershoot row judges its effect.
+     - ldo_modecmp (own row decision_delay); crossings (decision_delay at the crossings)
+   * - D5
+     - The bleed row's first upper limit, 39 uA, came from a quiescent current of 75.4 uA. With iq at 78.6 uA at 35.0 uA of bleed, 39 uA would pass a bleed that breaks the iq row.
+     - low
+     - Fixed. The limit is 36.4 uA, which keeps iq under 80 uA at tt.
+     - ldo_bias (own row bleed)
+   * - D6
+     - The drawn blocks lost their estimated wire loads, and signoff/crossings.toml still simulated them as schematics, so its figures would have had no wiring at all.
+     - medium
+     - Fixed. crossings simulates the drawn blocks as extracted, as signoff/ldo.toml does.
+     - crossings, every row
+   * - D7
+     - The route estimates were low on vcasn (26.1 fF drawn against 20) and bgood (28.5 against 20), and high on x (23.0 against 50) and mg (7.1 against 50).
+     - low
+     - Fixed. cir/ldo_routes.sp now holds the capacitances of the drawn top level less the blocks' own (make route-loads, from the extraction at f7db88b).
+     - tests/test_route_loads.py; every regulator row of signoff/ldo.toml
+   * - D8
+     - Supply rejection on the drawn regulator fell to 20.09 dB at fast_hot and 1.5 V (20.22 at slow_cold, 20.20 at tt), from 20.84 dB with the blocks as schematics. The row is met with 0.09 dB to spare, and the loss is not yet traced to a net.
+     - medium
+     - None yet. The row holds at every corner on the extracted top level, and the stretch row (25 dB) stays missed.
+     - ldo_top (row psr on the extracted regulator); psr in signoff/ldo.toml
+   * - D9
+     - Magic extracts no wire resistance, so the IR drop of the 20 mA VIN and VOUT paths in the top level is in no run.
+     - low
+     - Sized by hand from the kit's current-density rules (README, Layout): VOUT on 10 um of TopMetal1, VIN on the pass block's own 2.94 um bus, GND on 1.6 um with 9 vias a junction.
+     - none; the widths are in the layout script's comments
