@@ -287,7 +287,7 @@ Found while ldo_bias, ldo_stage2, ldo_modecmp and the top level were drawn, and 
    * - D2
      - stab's falling trip sweep at slow_cold and 20 pF started at 2 mA with two-stage mode held. Its first operating point fell back to the transient from zero, which stopped on a timestep too small, so every stab row had no value there.
      - high
-     - Fixed. The sweeps run between zero and 0.6 mA, still well past every trip, in 1200 points each instead of 4000, and the seeds are the zero-load FVF levels at the three sign-off corners, told apart by vdd. ``signoff sim`` of stab at every corner and load at 8b8c2a1 completed every point on signoff/ldo.toml and on signoff/ldo_top.toml. The rising sweep's trip and the falling sweep's first point at slow_cold still need gmin stepping or the transient, so this stays the solver's weak spot.
+     - Fixed. The sweeps run between zero and 0.6 mA, still well past every trip, in 1200 points each instead of 4000, and the seeds are the zero-load FVF levels at the three sign-off corners, told apart by vdd. ``signoff sim`` of stab at every corner and load at 73adc09 completed every point on signoff/ldo.toml and on signoff/ldo_top.toml. The rising sweep's trip and the falling sweep's first point at slow_cold still need gmin stepping or the transient, so this stays the solver's weak spot.
      - stab at every corner and load
    * - D3
      - The comparator's two planted faults patched its schematic, but the regulator now simulates the drawn comparator, so neither fault changed a figure. Rewritten as slips in its layout script, the whole regulator's extraction refused them in the fault's build.
