@@ -54,41 +54,42 @@ The top level (cir/ldo.sp) only wires the five blocks, with the capacitance of t
 
 ## Results
 
-Figures are from the whole CI run (`.ci/run`, which runs `signoff run` on every configuration) in a fresh clone of commit f777637, with ldo_fvf and ldo_pass drawn and extracted (the pass block as Magic's netlist with its fingers merged), ldo_bias, ldo_stage2 and ldo_modecmp as schematics with estimated wire loads, and the routes between the blocks as estimated loads (cir/ldo_routes.sp). Every configuration ended SIGNOFF PASS, the faults check passed, and the run took 29 min 55 s on 8 cores, with other work sharing the machine. Each value is the worst over the three corners, and the corner that gave it is named. Rows marked missed are stretch rows, which gate nothing.
+Figures are from the whole CI run (`.ci/run`, which runs `signoff run` on every configuration) in a fresh clone of commit 15e98a1. Every block is drawn and extracted, and the routes between the blocks carry the capacitances read from the drawn top level. Every configuration ended SIGNOFF PASS, the faults checks passed, and the run took 33 min 58 s on 8 cores. Each value is the worst over the three corners, and the corner that gave it is named. "Extracted" is signoff/ldo.toml (the blocks extracted one by one), "extracted top" is signoff/ldo_top.toml (the whole regulator extracted as drawn). Rows marked missed are stretch rows, which gate nothing. doc/datasheet.md gives minimum, typical and maximum.
 
-| Figure | Limit | Value | Corner | Source | Run |
-|---|---|---|---|---|---|
-| stab.pm_0ma_deg | at least 45 deg | 58.7 (65.2 at tt) | fast_hot, 100 pF | extracted core | CI run at f777637 |
-| stab.pm_100ua_deg | at least 45 deg | 78.9 | fast_hot, 100 pF | extracted core | CI run at f777637 |
-| stab.pm_1ma_deg | at least 45 deg | 93.7 | fast_hot, 100 pF | extracted core | CI run at f777637 |
-| stab.pm_20ma_deg | at least 45 deg | 95.5 | fast_hot, 100 pF | extracted core | CI run at f777637 |
-| stab.pm_below_fvf_deg, pm_above_fvf_deg | at least 45 deg | 79.4, 86.9 | fast_hot, 100 pF | extracted core | CI run at f777637 |
-| stab.pm_below_2st_deg, pm_above_2st_deg | at least 45 deg | 59.0, 67.9 | fast_hot, 100 pF | extracted core | CI run at f777637 |
-| stab.pm_2st_min_deg (own row) | at least 45 deg | 59.0 | fast_hot, 100 pF | extracted core | CI run at f777637 |
-| stab_replica.pm_deg | at least 45 deg | 85.3 | fast_hot | extracted core | CI run at f777637 |
-| step_up.undershoot_mv | at most 250 mV (our aim 235) | 234.0 (213.3 at tt, 188.1 at slow_cold) | fast_hot | extracted core | CI run at f777637 |
-| step_up_fast.undershoot_mv (stretch) | at most 250 mV | 412.9, missed | fast_hot | extracted core | CI run at f777637 |
-| step_down.overshoot_mv | at most 200 mV | 109.2 | fast_hot | extracted core | CI run at f777637 |
-| step_down.settle_us | at most 5 us | 2.24 | fast_hot | extracted core | CI run at f777637 |
-| dc.load_reg_mv_per_ma | at most 0.5 mV/mA | 0.091 | fast_hot | extracted core | CI run at f777637 |
-| dc.vout_min_v, 3 sigma of 30 samples | at least 1.16 V | 1.1789 | slow_cold | extracted core | CI run at f777637 |
-| dc.vout_max_v, 3 sigma of 30 samples | at most 1.24 V | 1.2148 | fast_hot | extracted core | CI run at f777637 |
-| psr.psr_100k_db | at least 20 dB (25 stretch) | 20.84 (20.91 at tt) | slow_cold and fast_hot, 1.5 V | extracted core | CI run at f777637 |
-| iq.iq_ua | at most 80 uA | 78.6 | tt, 1.8 V | extracted core | CI run at f777637 |
-| iq.iq_ua, 3 sigma of 30 samples (own stretch row iq_mismatch) | at most 80 uA | 92.1, missed | tt, 1.8 V | extracted core | CI run at f777637 |
-| handover.vout_dev_mv (function_tt, function) | at most 40 mV | 32.2 (23.3 at tt) | fast_hot | extracted core | CI run at f777637 |
-| handover.switches | exactly 2 | 2 | every corner | extracted core | CI run at f777637 |
-| startup.settle_us, 1 and 10 us ramps at 0 and 20 mA | at most 50 us | 28.5 | slow_cold | extracted core | CI run at f777637 |
-| startup.peak_mv, the same four cases | at most 200 mV | 42.8 | fast_hot | extracted core | CI run at f777637 |
-| stress.lv_stress_max_v (own row lv_stress) | at most 1.6 V | 1.131 | fast_hot | extracted core | CI run at f777637 |
-| stress.vout_peak_no_ibias_v (own row) | at most 1.32 V | 0.479 | fast_hot | extracted core | CI run at f777637 |
-| model.undershoot_err_pct | at most 20% | 1.35 | tt | model against the extracted core | CI run at f777637 |
-| model.undershoot_err_pct (own stretch row, every corner) | at most 20% | 4.51 | slow_cold | model against the extracted core | CI run at f777637 |
-| blk_modecmp.hyst_ratio (own rows) | at least 1.4 | 1.501 nominal; 1.456 in 30 samples a corner | slow_cold | schematic | CI run at f777637 |
-| blk_modecmp.trip_up_ua (own row) | at most 4 uA | 3.84 in 30 samples a corner | slow_cold | schematic | CI run at f777637 |
-| blk_modecmp.trip_dn_ua (own row) | at least 1.2 uA | 1.24 in 30 samples a corner | slow_cold | schematic | CI run at f777637 |
+| Figure | Limit | Value | Corner | Source |
+|---|---|---|---|---|
+| stab.pm_0ma_deg | at least 45 deg | 58.1 (57.7 extracted top) | fast_hot, 100 pF | extracted |
+| stab.pm_100ua_deg | at least 45 deg | 78.4 (78.1) | fast_hot, 100 pF | extracted (top) |
+| stab.pm_1ma_deg | at least 45 deg | 93.1 (92.8) | fast_hot, 100 pF | extracted (top) |
+| stab.pm_20ma_deg | at least 45 deg | 95.0 (94.8) | fast_hot, 100 pF | extracted (top) |
+| stab.pm_below_fvf_deg, pm_above_fvf_deg | at least 45 deg | 78.9, 86.5 (78.6, 86.3) | fast_hot, 100 pF | extracted (top) |
+| stab.pm_below_2st_deg, pm_above_2st_deg | at least 45 deg | 58.9, 67.5 (58.5, 67.2) | fast_hot, 100 pF | extracted (top) |
+| stab.pm_2st_min_deg (own row) | at least 45 deg | 58.8 (58.5) | fast_hot, 100 pF | extracted (top) |
+| stab_replica.pm_deg | at least 45 deg | 85.3 | fast_hot | extracted |
+| step_up.undershoot_mv | at most 250 mV | 233.9 (232.0 extracted top, step_up_fast at a 1 us edge) | fast_hot | extracted |
+| step_up_fast.undershoot_mv (stretch) | at most 250 mV | 409.2, missed | fast_hot | extracted |
+| step_down.overshoot_mv | at most 200 mV | 108.7 | fast_hot | extracted |
+| step_down.settle_us | at most 5 us | 2.27 | fast_hot | extracted |
+| dc.load_reg_mv_per_ma | at most 0.5 mV/mA | 0.091 | fast_hot | extracted |
+| dc.vout_min_v, 3 sigma of 30 samples | at least 1.16 V | 1.1814 | slow_cold | extracted |
+| dc.vout_max_v, 3 sigma of 30 samples | at most 1.24 V | 1.2160 | fast_hot | extracted |
+| psr.psr_100k_db | at least 20 dB (25 stretch) | 20.32 (20.09 extracted top) | fast_hot, 1.5 V | extracted |
+| iq.iq_ua | at most 80 uA | 78.6 | tt, 1.8 V | extracted |
+| iq.iq_ua, 3 sigma of 30 samples (own stretch row iq_mismatch) | at most 80 uA | 89.2, missed | tt, 1.8 V | extracted |
+| handover.vout_dev_mv (function_tt, function) | at most 40 mV | 31.4 (23.5 at tt; 31.4 extracted top) | fast_hot | extracted |
+| handover.switches | exactly 2 | 2 | every corner | extracted and extracted top |
+| startup.settle_us, 1 and 10 us ramps at 0 and 20 mA | at most 50 us | 23.3 | slow_cold | extracted |
+| startup.peak_mv, the same four cases | at most 200 mV | 0.001 | slow_cold | extracted |
+| stress.lv_stress_max_v (own row lv_stress) | at most 1.6 V | 1.133 (1.138 extracted top) | fast_hot | extracted |
+| stress.vout_peak_no_ibias_v (own row) | at most 1.32 V | 0.497 (0.499 extracted top) | fast_hot | extracted |
+| model.undershoot_err_pct | at most 20% | 0.76 | tt | model against the extracted blocks |
+| model.undershoot_err_pct (own stretch row, every corner) | at most 20% | 5.37 | fast_hot | model against the extracted blocks |
+| blk_modecmp.hyst_ratio (own rows) | at least 1.4 | 1.499 nominal; 1.451 in 30 samples a corner | slow_cold | extracted |
+| blk_modecmp.trip_up_ua (own row) | at most 4 uA | 3.944 in 30 samples a corner | slow_cold | extracted |
+| blk_modecmp.trip_dn_ua (own row) | at least 1.2 uA | 1.258 in 30 samples a corner | slow_cold | extracted |
+| ldo.area_um2 (ldo_top) | at most 200,000 um2 | 65,660 | | layout |
 
-Printed figures without a row: the delivered 1 us edge reads about 800 ns from 10 to 90% at 20.1 mA/us (step_up: edge_ns, slope_ma_per_us). At fast_hot the load crosses the rising trip (0.215 mA) 41.6 ns before MODE rises and 50.6 ns before M_MAIN carries 1 mA (load_trip_to_mode_ns, load_trip_to_main_ns). The input current less the load at 20 mA is 2.70 to 2.82 mA (step_up: ground_ma, including the bench's 2 uA IBIAS). x stands at least 0.209 V above the fold at 20 mA (dc: x_headroom_v, slow_cold, nominal). The crossings are in doc/crossings.md.
+Printed figures without a row: the delivered 1 us edge reads about 800 ns from 10 to 90% at 20.1 mA/us (step_up: edge_ns, slope_ma_per_us). At fast_hot the load crosses the rising trip (0.215 mA) 40.7 ns before MODE rises and 50.9 ns before M_MAIN carries 1 mA (load_trip_to_mode_ns, load_trip_to_main_ns). The input current less the load at 20 mA is 2.70 to 2.82 mA (step_up: ground_ma, including the bench's 2 uA IBIAS). x stands at least 0.209 V above the fold at 20 mA (dc: x_headroom_v, slow_cold, nominal). The crossings are in doc/crossings.md; in this run their rows read a main-path entry of 0.371 mA (ff_wcs, limit 0.37), a stage 2 gain of 3.86 (ss_bcs, limit 3.8) and a decision of 9.70 ns (ss_hot_low, limit 10).
 
 ## Layout
 
@@ -129,7 +130,7 @@ make        # handover and 1 us step-up benches at tt
 make test   # what CI runs: own tests, make layout, then signoff run on every configuration
 ```
 
-`make blocks` runs each block's bench at tt. `make corners` and `make mismatch-handover` (the handover over 10 mismatch samples at tt) are longer runs kept outside CI, and write their results to build/.
+`make blocks` runs each block's bench at tt. `make datasheet` redraws the datasheet's curves from the last whole run of signoff/ldo.toml (it needs matplotlib), and `make route-loads` rewrites cir/ldo_routes.sp from the drawn top level's extraction. `make corners` and `make mismatch-handover` (the handover over 10 mismatch samples at tt) are longer runs kept outside CI, and write their results to build/.
 
 ## Repository
 
