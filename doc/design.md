@@ -45,3 +45,9 @@ This note records how the first transistor-level circuit differs from the plan t
 
 - Newton's method fails in two-stage mode once the comparator drives both the fold switches and stage 2, so ngspice falls back to a transient operating point. signoff/ldo.toml sets that fallback to 300 us, so that the 20 kHz replica loop settles, at 200 ns steps (see the note on the solver at the trips). The default 10 us left VOUT near 0.83 V.
 - The fallback is a power-up from zero, and since bgood holds the pass gates through power-up it stopped on a timestep too small at one stab point or another (at 1 mA at slow_cold and 20 pF, at 20 mA at fast_hot and 20 pF, at 1.1 I_up at tt and 100 pF, in scratch runs at 100, 150, 200 and 300 ns steps). stab now holds every point's mode with a force input, the mode that the trips give at the load where the point is a free one, and its operating points converge by gmin stepping.
+- stab starts every operating point from the levels of the point before it, copied into a .nodeset on 50 nets, and its first from the zero-load FVF levels of the three sign-off corners, told apart by vdd. Its points then converge in a few Newton iterations, and a stab run takes 1.5 to 4 minutes instead of up to 40. The trip sweeps still cross the comparator's latch, where Newton fails and the solver falls back to gmin stepping or the transient (note on stab's transient fallback).
+
+## Drawn regulator
+
+- All five blocks are drawn, each by its own KLayout script, and the top level places them around one channel of routes (layout/ldo.py). The whole regulator is 181.9 x 361.0 um.
+- signoff/ldo.toml simulates the blocks as extracted, one by one, with the route capacitance of the drawn top level. signoff/ldo_top.toml checks DRC and LVS of the whole regulator and runs stab, the 1 us step, the handover, psr and stress on its extraction. The two agree within 2 mV of undershoot and 0.5 deg of margin, and the drawn top level loses 0.2 dB of supply rejection (20.09 dB at fast_hot, CI run at 15e98a1).
