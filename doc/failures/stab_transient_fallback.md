@@ -30,3 +30,11 @@ Newton failed even from the exact solution of the point just solved, because eve
 - stab now copies the levels of each solved job (a trip sweep's last point, or an operating point) into the parameters behind a .nodeset on those 50 nets (alterparam, then reset), and runs its points by mode and load, so each starts from a neighbour. Each point runs twice, the first pass reading the load mirror's ratio there.
 - `signoff sim` of a scratch copy at the three corners (100 pF) printed the same margins as before within 0.01 deg, in 170, 143 and 132 s. The committed deck at slow_cold and 20 pF ran in 2 min 57 s, where it had taken about 40 minutes, and in the CI run at f777637 the six stab runs took 2.6 to 4.3 minutes each, with the machine shared. Only the first operating point of a run, and one or two at a change of mode, still need gmin stepping, source stepping or the transient.
 - The 110-minute limit is gone.
+
+## The falling sweep's start at slow_cold
+
+In the CI run at fe1db08, stab at slow_cold and 20 pF lost every row: the falling trip sweep started at 2 mA with two-stage mode held, its first operating point failed Newton, gmin and source stepping from the rising sweep's last levels, and the transient fallback stopped on a timestep too small. Seeds taken from a whole sweep's last point did not make that point converge directly, and a rising sweep reached its trip only through the fallback. The deterministic stop moved with every change of the deck.
+
+- Both sweeps now run between zero and 0.6 mA, which is still well past every trip (0.21 to 0.23 mA rising), in 1200 points each instead of 4000, and the falling sweep starts from 0.6 mA.
+- The first seeds are the zero-load FVF levels of all three corners, weighted by a parabola in vdd, because from the tt levels alone the first operating point at slow_cold needed gmin and source stepping. A scratch deck then solved it in 14 to 17 Newton iterations.
+- `signoff sim` of stab at every corner and load at 73adc09, on signoff/ldo.toml and on signoff/ldo_top.toml, completed every point, and the CI run at 15e98a1 did too. The rising sweep's trip and the falling sweep's first point at slow_cold still go through gmin stepping or the transient.
