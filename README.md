@@ -34,9 +34,9 @@ The top level (cir/ldo.sp) only wires the five blocks, with the capacitance of t
 
 - FVF mode. Mc1, a common-gate LV PMOS with its source at VSNS and its gate at vctrl, carries the control current. The fold Mf passes the rest of the fold current into x, which drives M_SUB. A quarter-scale replica FVF with its own slow amplifier sets vctrl so that VOUT follows VREF.
 - Two-stage mode. M2, a copy of M_SUB at 1/8.3 with its gate on x, drives an NMOS mirror of gain 5 that pulls mg down against an offset current, so M_SUB carries about 3.2 mA of 20 mA. M_MAIN therefore enters from zero current only above the rising trip and is off again before the load falls back to the lower trip, which keeps the handover free of steps. Three more Mc1 units, whose drains stay on the fold, join through switches at their sources, with a sink copied from the replica so that VOUT does not step, and the loop's bandwidth and supply rejection rise by 1.75 where the pass devices are strong. C_M runs from x to VOUT in series with a zero resistor, 6 kohm in FVF mode and 2 kohm in two-stage mode, and stays a Miller capacitor in both modes.
-- Mode change. Ms_sub and Ms_main copy both pass currents into isns at about 1/100, so ldo_modecmp compares the whole load current with its reference in either mode. The rising trip is 0.21 to 0.23 mA and the falling trip 0.12 to 0.13 mA at slow_cold and fast_hot (stab: i_up_ma, i_dn_ma in the CI run at f777637).
+- Mode change. Ms_sub and Ms_main copy both pass currents into isns at about 1/100, so ldo_modecmp compares the whole load current with its reference in either mode. The rising trip is 0.21 to 0.23 mA and the falling trip 0.12 to 0.13 mA at slow_cold and fast_hot (stab: i_up_ma, i_dn_ma in the CI run at 15e98a1).
 - Power-up. bgood stays low until the bias bank carries about a fifth of its current. While it is low, x, mg and the replica's gate are held at VIN and the comparator in FVF mode, and the replica amplifier's output is preset to VREF. A VIN ramp as fast as 1 us therefore leaves VOUT low until the loop starts, and with IBIAS missing VOUT stays low (below 0.6 V in the stress bench). Every thin-oxide (sg13_lv) device stays within 1.6 V on each pair of terminals at power-up and with VREF or IBIAS missing.
-- Force inputs. FORCE_2ST holds two-stage mode and FORCE_FVF holds FVF mode, and FORCE_2ST wins if both are high. They are for test only: they let the stability bench hold a mode on either side of the hysteresis band. Two-stage mode held below the falling trip has little margin (41.1 to 51.1 degrees at zero load and 100 pF, stab: pm_0ma_2st_deg in the CI run at f777637), so the chip must not use FORCE_2ST to pre-enable two-stage mode.
+- Force inputs. FORCE_2ST holds two-stage mode and FORCE_FVF holds FVF mode, and FORCE_2ST wins if both are high. They are for test only: they let the stability bench hold a mode on either side of the hysteresis band. Two-stage mode held below the falling trip has little margin (41.0 to 50.8 degrees at zero load and 100 pF, stab: pm_0ma_2st_deg in the CI run at 15e98a1), so the chip must not use FORCE_2ST to pre-enable two-stage mode.
 
 ## Ports
 
