@@ -22,10 +22,10 @@ This note records how the first transistor-level circuit differs from the plan t
 
 ## Mode comparator (ldo_modecmp)
 
-- isns is mirrored at a gain of 5 in both modes (NMOS units of 1 um by 0.6 um) against ten PMOS reference units plus five switched hysteresis units of 0.5 um by 0.5 um, so the hysteresis ratio depends on PMOS matching alone (see the note on the comparator's mismatch). The units copy a local diode of two such units fed 1.92 uA from nbias (1.85 uA until the power-up devices reshuffled the mismatch draws and one sample at ss_bcs read a falling trip of 1.192 uA), so that the trips follow IBIAS at every corner rather than the short units' match to the long pbias diode. The rising decision takes 9.2 to 9.6 ns at the sign-off corners and 9.8 ns at ss_hot_low.
+- isns is mirrored at a gain of 5 in both modes (NMOS units of 1 um by 0.6 um) against ten PMOS reference units plus five switched hysteresis units of 0.5 um by 0.5 um, so the hysteresis ratio depends on PMOS matching alone (see the note on the comparator's mismatch). The units copy a local diode of two such units fed 1.92 uA from nbias (1.85 uA until the power-up devices reshuffled the mismatch draws and one sample at ss_bcs read a falling trip of 1.192 uA), so that the trips follow IBIAS at every corner rather than the short units' match to the long pbias diode. The rising decision takes 8.80 to 9.28 ns at the sign-off corners and 9.70 ns at ss_hot_low on the drawn block (CI run at 15e98a1).
 - The block's trips are 2.77 to 2.90 uA rising and 1.81 to 1.93 uA falling at the sign-off corners, with a ratio of 1.50 to 1.53. Over 30 mismatch samples a corner and crossing they stay within 1.93 to 3.84 uA and 1.24 to 2.64 uA, with the ratio at 1.45 or more. The block draws 2.8 to 3.4 uA in FVF mode and 11.1 to 13.2 uA in two-stage mode (`signoff sim` of blk_modecmp at the sign-off corners and of signoff/crossings.toml at the crossings).
 - MODE comes from an HV inverter supplied by VOUT, so it swings to 1.2 V for the domain that reads it.
-- FORCE_FVF pulls isns low and FORCE_2ST pulls the detection node low, so FORCE_2ST wins. The force inputs are for test only. With two-stage mode forced at zero load the loop has 27 to 35 degrees at 100 pF, because the two-stage units are meant for loads above the falling trip.
+- FORCE_FVF pulls isns low and FORCE_2ST pulls the detection node low, so FORCE_2ST wins. The force inputs are for test only. With two-stage mode forced at zero load the loop has 41.0 to 50.8 degrees at 100 pF (stab: pm_0ma_2st_deg, CI run at 15e98a1), because the two-stage units are meant for loads above the falling trip.
 
 ## Bias and quiescent current
 
