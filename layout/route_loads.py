@@ -57,18 +57,19 @@ def instances(top_schematic):
 def route_loads(top_netlist, top_schematic, block_netlists):
     """Capacitance of each route net in the top level beyond what the blocks' own extractions hold."""
     top, _ = net_capacitance(top_netlist)
+    pins = []   # (capacitance on a block's port, top-level net wired to it)
+    for block, nets in instances(top_schematic):
+        if block not in block_netlists:
+            continue
+        totals, ports = net_capacitance(block_netlists[block])
+        if len(ports) != len(nets):
+            raise RouteError(f"{block} has {len(ports)} ports, the top level wires {len(nets)}")
+        pins += [(totals.get(port, 0.0), wired) for port, wired in zip(ports, nets)]
     loads = {}
     for net in ROUTES:
         if net not in top:
             raise RouteError(f"the top level's netlist has no net {net}")
-        inside = 0.0
-        for block, nets in instances(top_schematic):
-            if block not in block_netlists:
-                continue
-            totals, ports = net_capacitance(block_netlists[block])
-            if len(ports) != len(nets):
-                raise RouteError(f"{block} has {len(ports)} ports, the top level wires {len(nets)}")
-            inside += sum(totals.get(port, 0.0) for port, wired in zip(ports, nets) if wired == net)
+        inside = sum(value for value, wired in pins if wired == net)
         loads[net] = top[net] - inside
         if loads[net] < 0:
             raise RouteError(f"net {net}: the blocks hold {inside * 1e15:.1f} fF, more than the top level's {top[net] * 1e15:.1f} fF")
