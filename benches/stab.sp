@@ -38,36 +38,35 @@ cload VOUT 0 {cload}
 + s9={0.5375*wslow+0.6574*wtyp+0.7957*wfast} s10={0.8097*wslow+0.7215*wtyp+0.6159*wfast}
 + s11={1.5*wslow+1.8*wtyp+2*wfast} s12={0*wslow+0*wtyp+0*wfast} s13={1.5*wslow+1.8*wtyp+2*wfast}
 + s14={0.0002*wslow+0.0002*wtyp+0.0003*wfast} s15={0.9864*wslow+1.4717*wtyp+1.8944*wfast}
-+ s16={0.8079*wslow+0.7231*wtyp+0.6201*wfast} s17={0.5752*wslow+0.9777*wtyp+1.3033*wfast}
-+ s18={0.9927*wslow+0.9242*wtyp+0.8463*wfast} s19={0.5073*wslow+0.5372*wtyp+0.587*wfast}
-+ s20={0.7982*wslow+1.2417*wtyp+1.6145*wfast} s21={0*wslow+0*wtyp+0*wfast}
-+ s22={1.489*wslow+1.7704*wtyp+1.9518*wfast} s23={0.1434*wslow+0.1551*wtyp+0.1726*wfast}
-+ s24={0.3683*wslow+0.3101*wtyp+0.2465*wfast} s25={1.1946*wslow+1.199*wtyp+1.2012*wfast}
-+ s26={1.1946*wslow+1.199*wtyp+1.2012*wfast} s27={0.1784*wslow+0.2117*wtyp+0.247*wfast}
-+ s28={0.1987*wslow+0.2261*wtyp+0.2569*wfast} s29={0.1886*wslow+0.2002*wtyp+0.1923*wfast}
-+ s30={0.1817*wslow+0.1936*wtyp+0.1848*wfast} s31={1.3174*wslow+1.253*wtyp+1.1926*wfast}
-+ s32={0.7098*wslow+1.1387*wtyp+1.4971*wfast} s33={0.4116*wslow+0.7401*wtyp+0.8189*wfast}
-+ s34={1.1946*wslow+1.199*wtyp+1.2012*wfast} s35={0.2991*wslow+0.3701*wtyp+0.4543*wfast}
-+ s36={0.2986*wslow+0.3701*wtyp+0.4544*wfast} s37={0.0364*wslow+0.0412*wtyp+0.0475*wfast}
-+ s38={0*wslow+0*wtyp+0*wfast} s39={1.4623*wslow+1.7562*wtyp+1.9493*wfast}
-+ s40={0.143*wslow+0.2558*wtyp+0.3808*wfast} s41={1.1973*wslow+1.1996*wtyp+1.2009*wfast}
-+ s42={0.7504*wslow+1.1803*wtyp+1.5361*wfast} s43={1.5*wslow+1.8*wtyp+2*wfast}
-+ s44={1.5*wslow+1.8*wtyp+2*wfast} s45={0.5688*wslow+0.9752*wtyp+1.3041*wfast}
-+ s46={0*wslow+0*wtyp+0*wfast} s47={0.9377*wslow+1.3354*wtyp+1.5259*wfast}
-+ s48={0*wslow+0*wtyp+0*wfast} s49={1.5*wslow+1.8*wtyp+2*wfast} s50={1.5*wslow+1.8*wtyp+2*wfast}
++ s16={0.5752*wslow+0.9777*wtyp+1.3033*wfast} s17={0.9927*wslow+0.9242*wtyp+0.8463*wfast}
++ s18={0.5073*wslow+0.5372*wtyp+0.587*wfast} s19={0.7982*wslow+1.2417*wtyp+1.6145*wfast}
++ s20={0*wslow+0*wtyp+0*wfast} s21={1.489*wslow+1.7704*wtyp+1.9518*wfast}
++ s22={0.1434*wslow+0.1551*wtyp+0.1726*wfast} s23={0.3683*wslow+0.3101*wtyp+0.2465*wfast}
++ s24={1.1946*wslow+1.199*wtyp+1.2012*wfast} s25={1.1946*wslow+1.199*wtyp+1.2012*wfast}
++ s26={0.1784*wslow+0.2117*wtyp+0.247*wfast} s27={0.1987*wslow+0.2261*wtyp+0.2569*wfast}
++ s28={0.1886*wslow+0.2002*wtyp+0.1923*wfast} s29={0.1817*wslow+0.1936*wtyp+0.1848*wfast}
++ s30={1.3174*wslow+1.253*wtyp+1.1926*wfast} s31={0.7098*wslow+1.1387*wtyp+1.4971*wfast}
++ s32={0.4116*wslow+0.7401*wtyp+0.8189*wfast} s33={1.1946*wslow+1.199*wtyp+1.2012*wfast}
++ s34={0.2991*wslow+0.3701*wtyp+0.4543*wfast} s35={0.2986*wslow+0.3701*wtyp+0.4544*wfast}
++ s36={0.0364*wslow+0.0412*wtyp+0.0475*wfast} s37={0*wslow+0*wtyp+0*wfast}
++ s38={1.4623*wslow+1.7562*wtyp+1.9493*wfast} s39={0.143*wslow+0.2558*wtyp+0.3808*wfast}
++ s40={1.1973*wslow+1.1996*wtyp+1.2009*wfast} s41={0.7504*wslow+1.1803*wtyp+1.5361*wfast}
++ s42={1.5*wslow+1.8*wtyp+2*wfast} s43={1.5*wslow+1.8*wtyp+2*wfast}
++ s44={0.5688*wslow+0.9752*wtyp+1.3041*wfast} s45={0*wslow+0*wtyp+0*wfast}
++ s46={0.9377*wslow+1.3354*wtyp+1.5259*wfast} s47={0*wslow+0*wtyp+0*wfast}
++ s48={1.5*wslow+1.8*wtyp+2*wfast} s49={1.5*wslow+1.8*wtyp+2*wfast}
 .nodeset v(vout)={s1} v(vsns)={s2} v(mode)={s3} v(load)={s4} v(reference)={s5} v(xload.foot)={s6}
 + v(xload.gate)={s7} v(xload.gated)={s8} v(xload.tail)={s9} v(ibias)={s10} v(xldo.bgood)={s11}
-+ v(xldo.en)={s12} v(xldo.enb)={s13} v(xldo.isns)={s14} v(xldo.mg)={s15} v(xldo.nbias)={s16}
-+ v(xldo.pbias)={s17} v(xldo.vcasn)={s18} v(xldo.vctrl)={s19} v(xldo.x)={s20}
-+ v(xldo.xbias.bgoodb)={s21} v(xldo.xbias.bgsense)={s22} v(xldo.xbias.scas)={s23}
-+ v(xldo.xfvf.c3)={s24} v(xldo.xfvf.cmy)={s25} v(xldo.xfvf.cmz)={s26} v(xldo.xfvf.fold)={s27}
-+ v(xldo.xfvf.foldr)={s28} v(xldo.xfvf.n3)={s29} v(xldo.xfvf.n3s)={s30} v(xldo.xfvf.o1)={s31}
-+ v(xldo.xfvf.o1d)={s32} v(xldo.xfvf.s2)={s33} v(xldo.xfvf.s2off)={s34} v(xldo.xfvf.sa)={s35}
-+ v(xldo.xfvf.sb)={s36} v(xldo.xfvf.sfr)={s37} v(xldo.xfvf.sink2)={s38} v(xldo.xfvf.sxr)={s39}
-+ v(xldo.xfvf.tail)={s40} v(xldo.xfvf.vrep)={s41} v(xldo.xfvf.xr)={s42} v(xldo.xmodecmp.det)={s43}
-+ v(xldo.xmodecmp.hyst)={s44} v(xldo.xmodecmp.lb)={s45} v(xldo.xmodecmp.n1)={s46}
-+ v(xldo.xmodecmp.sink)={s47} v(xldo.xstage2.d2)={s48} v(xldo.xstage2.d2x)={s49}
-+ v(xldo.xstage2.soff)={s50}
++ v(xldo.en)={s12} v(xldo.enb)={s13} v(xldo.isns)={s14} v(xldo.mg)={s15} v(xldo.pbias)={s16}
++ v(xldo.vcasn)={s17} v(xldo.vctrl)={s18} v(xldo.x)={s19} v(xldo.xbias.bgoodb)={s20}
++ v(xldo.xbias.bgsense)={s21} v(xldo.xbias.scas)={s22} v(xldo.xfvf.c3)={s23} v(xldo.xfvf.cmy)={s24}
++ v(xldo.xfvf.cmz)={s25} v(xldo.xfvf.fold)={s26} v(xldo.xfvf.foldr)={s27} v(xldo.xfvf.n3)={s28}
++ v(xldo.xfvf.n3s)={s29} v(xldo.xfvf.o1)={s30} v(xldo.xfvf.o1d)={s31} v(xldo.xfvf.s2)={s32}
++ v(xldo.xfvf.s2off)={s33} v(xldo.xfvf.sa)={s34} v(xldo.xfvf.sb)={s35} v(xldo.xfvf.sfr)={s36}
++ v(xldo.xfvf.sink2)={s37} v(xldo.xfvf.sxr)={s38} v(xldo.xfvf.tail)={s39} v(xldo.xfvf.vrep)={s40}
++ v(xldo.xfvf.xr)={s41} v(xldo.xmodecmp.det)={s42} v(xldo.xmodecmp.hyst)={s43}
++ v(xldo.xmodecmp.lb)={s44} v(xldo.xmodecmp.n1)={s45} v(xldo.xmodecmp.sink)={s46}
++ v(xldo.xstage2.d2)={s47} v(xldo.xstage2.d2x)={s48} v(xldo.xstage2.soff)={s49}
 
 * TIAN PROBE
 vprobe VSNS VOUT dc 0 ac 0
@@ -81,7 +80,7 @@ iload 0 reference dc 0
 .control
 set filetype=ascii
 set seeds = ( vout vsns mode load reference xload.foot xload.gate xload.gated xload.tail ibias
-+ xldo.bgood xldo.en xldo.enb xldo.isns xldo.mg xldo.nbias xldo.pbias xldo.vcasn xldo.vctrl xldo.x
++ xldo.bgood xldo.en xldo.enb xldo.isns xldo.mg xldo.pbias xldo.vcasn xldo.vctrl xldo.x
 + xldo.xbias.bgoodb xldo.xbias.bgsense xldo.xbias.scas xldo.xfvf.c3 xldo.xfvf.cmy xldo.xfvf.cmz
 + xldo.xfvf.fold xldo.xfvf.foldr xldo.xfvf.n3 xldo.xfvf.n3s xldo.xfvf.o1 xldo.xfvf.o1d xldo.xfvf.s2
 + xldo.xfvf.s2off xldo.xfvf.sa xldo.xfvf.sb xldo.xfvf.sfr xldo.xfvf.sink2 xldo.xfvf.sxr

@@ -13,12 +13,12 @@ xenv VIN VREF IBIAS MODE 0 bench_env
 * THE REGULATOR, FROM ITS BLOCKS
 * The instances of the top level (ldo), except that vamp and vctrl, which the top level joins,
 * are two nets here with the probe between them.
-xbias VIN 0 IBIAS VOUT nbias pbias vcasn bgood ldo_bias
-xfvf VIN 0 VOUT VSNS VREF x en enb nbias pbias vcasn vamp vctrl bgood ldo_fvf
-xstage2 VIN 0 x mg enb nbias pbias bgood ldo_stage2
-xmodecmp VIN 0 VOUT isns nbias bgood FORCE_2ST 0 en enb MODE ldo_modecmp
+xbias VIN 0 IBIAS VOUT pbias vcasn bgood ldo_bias
+xfvf VIN 0 VOUT VSNS VREF x en enb IBIAS pbias vcasn vamp vctrl bgood ldo_fvf
+xstage2 VIN 0 x mg enb IBIAS pbias bgood ldo_stage2
+xmodecmp VIN 0 VOUT isns IBIAS bgood FORCE_2ST 0 en enb MODE ldo_modecmp
 xpass VIN 0 VOUT VOUT x mg isns ldo_pass
-xroutes 0 x mg isns en enb nbias pbias vcasn bgood ldo_routes
+xroutes 0 x mg isns en enb IBIAS pbias vcasn bgood ldo_routes
 vforce2st FORCE_2ST 0 dc 0
 vsense VSNS VOUT dc 0
 cload VOUT 0 {cload}

@@ -1,17 +1,16 @@
-* 2 uA in at IBIAS, 6 uA from VIN, 33 uA bleed on VOUT
-* nbias and pbias are the gates of 1 uA units (HV NMOS w=2u l=2u, HV PMOS w=4u l=2u)
-.subckt ldo_bias VIN GND IBIAS VOUT nbias pbias vcasn bgood
+* 2 uA in at IBIAS, 4 uA from VIN, 33 uA bleed on VOUT
+* IBIAS and pbias are the gates of 1 uA units (HV NMOS w=2u l=2u, HV PMOS w=4u l=2u). The NMOS units of
+* every block take IBIAS itself as their gate (the other blocks name it nbias), so that no copy
+* referred to VIN lies between the pin and them: one through pbias and a PMOS mirror would carry about
+* 2% of VIN's ripple at 100 kHz into the fold sink and cost 4 to 7 dB of supply rejection.
+.subckt ldo_bias VIN GND IBIAS VOUT pbias vcasn bgood
 
 * INPUT DIODE
-xmin IBIAS IBIAS GND GND sg13_hv_nmos w=4u l=2u ng=2 as=1.02p ad=0.68p ps=6.04u pd=4.68u $ two units take the 2 uA input
+xmin IBIAS IBIAS GND GND sg13_hv_nmos w=4u l=2u ng=2 as=1.02p ad=0.68p ps=6.04u pd=4.68u $ two units take the 2 uA input; no supply-referenced copy lies between the pin and the NMOS gates
 
 * PMOS GATE
 xmps pbias IBIAS GND GND sg13_hv_nmos w=4u l=2u ng=2 as=1.02p ad=0.68p ps=6.04u pd=4.68u $ two units, 2 uA
 xmpd pbias pbias VIN VIN sg13_hv_pmos w=8u l=2u ng=2 as=2.04p ad=1.36p ps=10.04u pd=8.68u $ two PMOS units as the diode
-
-* NMOS GATE
-xmns nbias pbias VIN VIN sg13_hv_pmos w=8u l=2u ng=2 as=2.04p ad=1.36p ps=10.04u pd=8.68u $ two units, 2 uA
-xmnd nbias nbias GND GND sg13_hv_nmos w=4u l=2u ng=2 as=1.02p ad=0.68p ps=6.04u pd=4.68u $ nbias is buffered from the pin's noise and 50 Mohm
 
 * CASCODE GATE
 xmcs vcasn pbias VIN VIN sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit, 1 uA
@@ -19,7 +18,7 @@ xmca vcasn vcasn scas GND sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u
 xmcb scas vcasn GND GND sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long triode foot lifts vcasn about 0.15 V above a diode
 
 * BLEED
-xmbl VOUT nbias GND GND sg13_hv_nmos w=66u l=2u ng=33 as=11.62p ad=11.22p ps=76.56u pd=71.28u $ 33 units, so M_SUB carries 43 uA at zero load and reaches the rising trip sooner on a step
+xmbl VOUT IBIAS GND GND sg13_hv_nmos w=66u l=2u ng=33 as=11.62p ad=11.22p ps=76.56u pd=71.28u $ 33 units, so M_SUB carries 43 uA at zero load and reaches the rising trip sooner on a step
 
 * BIAS GOOD
 * bgood holds both pass gates at VIN and the comparator in FVF mode while it is low. bgsense starts

@@ -40,11 +40,14 @@ CLEAR = 1.0  # between the columns and the blocks beside them
 VOUT_LINE = 10.0
 
 H_ORDER = ["VIN", "GND", "VOUT", "VSNS", "VREF", "IBIAS", "FORCE_2ST", "FORCE_FVF", "MODE", "vcasn",
-           "pbias", "nbias", "bgood", "en", "enb", "x", "vctrl"]  # bottom to top
-V_ORDER = ["IBIAS", "vcasn", "VOUT", "VIN", "pbias", "nbias", "bgood", "en", "enb", "x", "mg", "isns",
+           "pbias", "bgood", "en", "enb", "x", "vctrl"]  # bottom to top
+V_ORDER = ["IBIAS", "vcasn", "VOUT", "VIN", "pbias", "bgood", "en", "enb", "x", "mg", "isns",
            "FORCE_2ST", "FORCE_FVF", "MODE", "GND"]  # left to right, VIN well clear of x and mg
 LEFT_PINS = ["VREF", "IBIAS", "FORCE_2ST", "FORCE_FVF", "MODE"]
 RIGHT_PINS = ["VSNS", "GND"]
+# Ports of the blocks that join another net here: the replica amplifier's follower output joins vctrl,
+# and the NMOS bias gate that the blocks call nbias is the IBIAS pin's diode.
+TOP_NET = {"vamp": "vctrl", "nbias": "IBIAS"}
 
 
 def snap(value):
@@ -129,7 +132,7 @@ class Block:
             for shape in self.cell.shapes(texts).each():
                 if shape.is_text():
                     point = self.trans * pya.DPoint(shape.dtext.x, shape.dtext.y)
-                    net = "vctrl" if shape.text_string == "vamp" else shape.text_string
+                    net = TOP_NET.get(shape.text_string, shape.text_string)
                     found.append((net, metal, point, self.body(metal, point)))
         return found
 

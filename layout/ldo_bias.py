@@ -2,11 +2,11 @@ import pya
 
 # Matched groups, each of one unit size, dummies at the row ends:
 #   NMOS units   HV NMOS 2u/2u in two rows, point-mirrored about the array centre. xmin and xmps
-#                cross over at the centre, xmnd stands beside them (left below, right above), and
+#                cross over at the centre, a dummy stands beside them (left below, right above), and
 #                the bleed xmbl fills both rows around them. xmca, the one odd unit, takes the
 #                lower row's last centre slot and a bleed unit its mirrored place, which moves the
 #                bleed's centroid by a thirty-third of xmca's offset.
-#   PMOS units   HV PMOS 4u/2u in the VIN well, xmpd and xmns around xmcs (ABCBA). The half unit
+#   PMOS units   HV PMOS 4u/2u in the VIN well, xmpd around xmcs (ACA). The half unit
 #                xmgu stands beside them, outside the dummies, with the bgood inverters.
 # xmgd, 100 um long, takes the bottom row alone, and xmcb and the inverters' NMOS share a row.
 # Every row routes its sources and drains down to Metal2 tracks and its gates up to Metal2 tracks,
@@ -26,7 +26,7 @@ LAYERS = {
 MOS = {"hvp": ("pmosHV", "sg13_hv_pmos"), "hvn": ("nmosHV", "sg13_hv_nmos")}
 TRACK_PITCH = 0.7
 COLUMN_PITCH = 0.8
-PORTS = "VIN GND IBIAS VOUT nbias pbias vcasn bgood".split()
+PORTS = "VIN GND IBIAS VOUT pbias vcasn bgood".split()
 INNER = "scas bgsense bgoodb".split()
 
 tracks = []      # (net, y, x_min, x_max) on Metal2
@@ -126,13 +126,13 @@ y = 0.0
 # HV NMOS: bgood pull-down xmgd alone
 y, _ = row(y, X0, [mos("hvn", 0.3, 100, "bgsense", "VIN", "GND")], PTAP)
 
-# HV NMOS: 2u/2u units, the bleed (B) around xmin (I), xmps (P), xmnd (N) and xmca (C)
+# HV NMOS: 2u/2u units, the bleed (B) around xmin (I), xmps (P), xmca (C) and two dummies (D)
 UNIT = {"I": mos("hvn", 2, 2, "IBIAS", "IBIAS", "GND"), "P": mos("hvn", 2, 2, "pbias", "IBIAS", "GND"),
-        "N": mos("hvn", 2, 2, "nbias", "nbias", "GND"), "C": mos("hvn", 2, 2, "vcasn", "vcasn", "scas"),
-        "B": mos("hvn", 2, 2, "VOUT", "nbias", "GND"), "D": mos("hvn", 2, 2, "GND", "GND", "GND")}
-lower = "BBBBBBBBNIPCBBBBBBBB"
+        "C": mos("hvn", 2, 2, "vcasn", "vcasn", "scas"), "B": mos("hvn", 2, 2, "VOUT", "IBIAS", "GND"),
+        "D": mos("hvn", 2, 2, "GND", "GND", "GND")}
+lower = "BBBBBBBBDIPCBBBBBBBB"
 upper = "".join(reversed(lower)).replace("C", "B")
-assert sorted(lower + upper) == sorted("IIPPNNC" + "B" * 33)
+assert sorted(lower + upper) == sorted("IIPPDDC" + "B" * 33)
 for pattern in (lower, upper):
     y, x_end = row(y, X0, [UNIT[key] for key in "D" + pattern + "D"], PTAP)
 
@@ -140,10 +140,10 @@ for pattern in (lower, upper):
 y, _ = row(y, X0, [mos("hvn", 2, 8, "scas", "vcasn", "GND"), mos("hvn", 0.5, 0.45, "bgoodb", "bgsense", "GND"),
                    mos("hvn", 1, 0.45, "bgood", "bgoodb", "GND")], PTAP)
 
-# HV PMOS: pbias units xmpd (A), xmns (B), xmcs (C), then xmgu and the inverters' pull-ups
-SOURCE = {"A": mos("hvp", 4, 2, "pbias", "pbias", "VIN"), "B": mos("hvp", 4, 2, "nbias", "pbias", "VIN"),
-          "C": mos("hvp", 4, 2, "vcasn", "pbias", "VIN"), "D": mos("hvp", 4, 2, "VIN", "VIN", "VIN")}
-y, _ = row(y, X0, [SOURCE[key] for key in "DABCBAD"]
+# HV PMOS: pbias units xmpd (A) and xmcs (C), then xmgu and the inverters' pull-ups
+SOURCE = {"A": mos("hvp", 4, 2, "pbias", "pbias", "VIN"), "C": mos("hvp", 4, 2, "vcasn", "pbias", "VIN"),
+          "D": mos("hvp", 4, 2, "VIN", "VIN", "VIN")}
+y, _ = row(y, X0, [SOURCE[key] for key in "DACAD"]
            + [mos("hvp", 2, 2, "bgsense", "pbias", "VIN"), mos("hvp", 1, 0.4, "bgoodb", "bgsense", "VIN"),
               mos("hvp", 2, 0.4, "bgood", "bgoodb", "VIN")], NTAP, well=True)
 

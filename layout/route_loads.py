@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-ROUTES = ("x", "mg", "isns", "en", "enb", "nbias", "pbias", "vcasn", "bgood")
+ROUTES = ("x", "mg", "isns", "en", "enb", "IBIAS", "pbias", "vcasn", "bgood")  # IBIAS is the blocks' nbias
 
 
 class RouteError(Exception):

@@ -10,7 +10,7 @@ vmeas VIN vincmp 0
 ibias VIN IBIAS 2u
 rbias VIN IBIAS 50meg
 vout VOUT 0 1.2
-xbias VIN 0 IBIAS VOUT nbias pbias vcasn bgood ldo_bias
+xbias VIN 0 IBIAS VOUT pbias vcasn bgood ldo_bias
 
 * SENSE CURRENT
 * 0.2 uA is the zero-load level. Slow ramps 0.5 to 4 uA and back over 40 us each, then 1 to 20 uA in 100 ns
@@ -22,7 +22,7 @@ cisns isns 0 30f
 vf2 FORCE_2ST 0 pwl(0 0 120u 0 120.1u 1.2 130u 1.2 130.1u 0 136u 0 136.1u 1.2 141u 1.2)
 vff FORCE_FVF 0 pwl(0 0 125u 0 125.1u 1.2 130u 1.2 130.1u 0 131u 0 131.1u 1.2 141u 1.2)
 
-xcmp vincmp 0 VOUT isns nbias bgood FORCE_2ST FORCE_FVF en enb MODE ldo_modecmp
+xcmp vincmp 0 VOUT isns IBIAS bgood FORCE_2ST FORCE_FVF en enb MODE ldo_modecmp
 
 * NEXT STAGE
 cen en 0 50f

@@ -26,16 +26,16 @@ FULL_LOAD = 20e-3
 
 
 SUPPLIES = {"VIN": "VIN", "GND": "0"}
-BIASES = {"nbias": "nbias", "pbias": "pbias", "vcasn": "vcasn", "bgood": "bgood"}
+BIASES = {"pbias": "pbias", "vcasn": "vcasn", "bgood": "bgood"}  # and nbias, which is the IBIAS net
 LEAF_NODES = {
     "ldo_bias": {**SUPPLIES, **BIASES, "IBIAS": "IBIAS", "VOUT": "VOUT"},
-    "ldo_fvf": {**SUPPLIES, **BIASES, "VOUT": "VOUT", "VSNS": "VSNS", "VREF": "VREF", "x": "x", "en": "en",
-                "enb": "enb", "vamp": "vctrl", "vctrl": "vctrl"},
-    "ldo_stage2": {**SUPPLIES, "x": "x", "mg": "mg", "enb": "enb", "nbias": "nbias", "pbias": "pbias", "bgood": "bgood"},
-    "ldo_modecmp": {**SUPPLIES, "VOUT": "VOUT", "isns": "isns", "nbias": "nbias", "bgood": "bgood", "FORCE_2ST": "0", "FORCE_FVF": "0",
+    "ldo_fvf": {**SUPPLIES, **BIASES, "nbias": "IBIAS", "VOUT": "VOUT", "VSNS": "VSNS", "VREF": "VREF", "x": "x",
+                "en": "en", "enb": "enb", "vamp": "vctrl", "vctrl": "vctrl"},
+    "ldo_stage2": {**SUPPLIES, "x": "x", "mg": "mg", "enb": "enb", "nbias": "IBIAS", "pbias": "pbias", "bgood": "bgood"},
+    "ldo_modecmp": {**SUPPLIES, "VOUT": "VOUT", "isns": "isns", "nbias": "IBIAS", "bgood": "bgood", "FORCE_2ST": "0", "FORCE_FVF": "0",
                     "en": "en", "enb": "enb", "MODE": "MODE"},
     "ldo_pass": {**SUPPLIES, "VOUT": "VOUT", "VMAIN": "VOUT", "x": "x", "mg": "mg", "isns": "isns"},
-    "ldo_routes": {"GND": "0", "x": "x", "mg": "mg", "isns": "isns", "en": "en", "enb": "enb", **BIASES},
+    "ldo_routes": {"GND": "0", "x": "x", "mg": "mg", "isns": "isns", "en": "en", "enb": "enb", "IBIAS": "IBIAS", **BIASES},
 }
 
 
