@@ -31,11 +31,13 @@ xmhr xr bgood VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xcm x cmz cap_cmim w=69u l=69u $ about 7.1 pF, zeta near 0.6 at 100 pF and the 35 uA of zero load
 
 * ZERO RESISTOR
-* 6 kohm in FVF mode puts a zero near 3.7 MHz beside the output pole at light load. In two-stage mode the
-* switch leaves 2 kohm, because the pass devices' large gm would lift the loop above unity near 100 MHz.
+* 4 kohm in FVF mode puts a zero near 5.6 MHz beside the output pole at light load. 6 kohm held 3 degrees
+* more margin at zero load, but delayed x behind VOUT in the first 60 ns of a load step, before the
+* mode changes, by 5 mV of undershoot at ss, 105 C and 1.5 V. In two-stage mode the switch leaves
+* 2 kohm, because the pass devices' large gm would lift the loop above unity near 100 MHz.
 xrz1 cmz cmy GND rppd w=1u l=7.7u $ 2 kohm in both modes
 xcz cmz cmy cap_cmim w=36u l=36u $ 2 pF shorts xrz1 above 40 MHz, so the two-stage loop stays 10 dB below unity there
-xrz2 cmy VOUT GND rppd w=1u l=15.4u $ 4 kohm more in FVF mode
+xrz2 cmy VOUT GND rppd w=1u l=7.7u $ 2 kohm more in FVF mode
 xmrz cmy enb VOUT VIN sg13_hv_pmos w=40u l=0.4u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u $ shorts xrz2 in two-stage mode; its channel carries no DC
 
 * TWO-STAGE UNITS

@@ -1,7 +1,8 @@
-* 1.5 to 2.0 V, 2.8 to 3.4 uA from VIN in FVF mode and 11.1 to 13.2 uA in two-stage mode, MODE at VOUT level (signoff sim of blk_modecmp at each corner, no mismatch)
-* Trips at isns rising and falling: 2.81 and 1.84 uA at tt, 2.90 and 1.93 uA at slow_cold, 2.77 and 1.81 uA at fast_hot (ratio 1.50 to 1.53)
-* en switches 9.2 to 9.6 ns after a 1 to 20 uA ramp in 100 ns crosses the rising trip at the sign-off corners, and 9.8 ns at ss_hot_low (signoff sim of the crossings)
-* With 30 mismatch samples at each sign-off corner and crossing the rising trip stays within 1.93 to 3.84 uA, the falling trip within 1.24 to 2.64 uA and the ratio within 1.45 to 1.56 (signoff sim of blk_modecmp with 30 samples, after the reference became 1.92 units)
+* 1.5 to 2.0 V, 4.5 to 5.1 uA from VIN in FVF mode and 12.5 to 14.0 uA in two-stage mode, MODE at VOUT level
+* Trips at isns rising and falling: 2.60 and 1.71 uA at tt, 2.79 and 1.86 uA at slow_cold, 2.52 and 1.65 uA at fast_hot (ratio 1.50 to 1.53)
+* en switches 8.8 to 9.3 ns after a 1 to 20 uA ramp in 100 ns crosses the rising trip at the sign-off corners
+* With 30 mismatch samples at each sign-off corner the rising trip stays within 2.09 to 3.62 uA, the falling trip within 1.32 to 2.46 uA and the ratio within 1.43 to 1.58
+* (all from signoff sim of blk_modecmp at the three sign-off corners, extracted, with the local diode of four units)
 .subckt ldo_modecmp VIN GND VOUT isns nbias bgood FORCE_2ST FORCE_FVF en enb MODE
 
 * SENSE INPUT
@@ -40,10 +41,12 @@ xmo25 sink isns GND GND sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u
 xmc det VIN sink GND sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ gate at VIN hides the mirror drains from det; W/L 4 keeps sink above 0.7 V at 17 uA
 
 * REFERENCE
-xmln lb nbias GND GND sg13_hv_nmos w=3.84u l=2u ng=1 as=1.31p ad=1.31p ps=8.36u pd=8.36u $ 1.92 nbias units, 1.92 uA: sets both trips, long so that it follows IBIAS
-xmld1 lb lb VIN VIN sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ local diode of two reference units: the copies match it at every corner, where short units on the long pbias diode moved 22% at ss, 105 C
+xmln lb nbias GND GND sg13_hv_nmos w=7.26u l=2u ng=1 as=2.47p ad=2.47p ps=15.2u pd=15.2u $ 3.63 nbias units, 3.63 uA: sets both trips, long so that it follows IBIAS; the trips' worst mismatch samples then lie as far inside 4 uA as above 1.2 uA
+xmld1 lb lb VIN VIN sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ local diode of four reference units: the copies match it at every corner, where short units on the long pbias diode moved 22% at ss, 105 C; four rather than two take 1.4 times less mismatch into both trips
 xmld2 lb lb VIN VIN sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
-xmr1 det lb VIN VIN sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.92 uA each, half the diode current; ten set the falling trip against gain 5; small gates load det little in triode
+xmld3 lb lb VIN VIN sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
+xmld4 lb lb VIN VIN sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
+xmr1 det lb VIN VIN sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 0.87 uA each, a quarter of the diode current; ten set the falling trip against gain 5; small gates load det little in triode
 xmr2 det lb VIN VIN sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
 xmr3 det lb VIN VIN sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
 xmr4 det lb VIN VIN sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit

@@ -204,7 +204,7 @@ y_res = nmos.y + 9.5  # the resistors' terminal lines fall between the PMOS trac
 nmos.y = resistor("rhigh", 35.685, 7, 2.0, y_res, [("sa", y_res - 3.2), ("tail", y_res - 0.8)])
 resistor("rhigh", 35.685, 7, 14.0, y_res, [("sb", y_res - 4.0), ("tail", y_res - 0.8)])
 resistor("rppd", 7.7, 0, 26.0, y_res, [("cmz", y_res - 1.6), ("cmy", y_res + 9.5)])
-resistor("rppd", 15.4, 0, 29.0, y_res, [("cmy", y_res - 2.4), ("VOUT", y_res + 17.5)])
+resistor("rppd", 7.7, 0, 29.0, y_res, [("cmy", y_res - 2.4), ("VOUT", y_res + 17.5)])
 
 # HV NMOS: switch driver pull-down
 nmos.add([mos("hvn", 1, 0.45, "s2off", "en", "GND")], tie=ptap, tgo=True)

@@ -153,14 +153,14 @@ ROWS = [
     (pattern("DBBBBBABBBBD", SENSE), 0.0),
     (pattern("DBBABBBBABBD", SENSE), -shift),
     # reference sink and FVF force input
-    ([mos("hvn", 10, 0.45, "isns", "FORCE_FVF", "GND"), mos("hvn", 3.84, 2, "lb", "nbias", "GND")], 0.0),
+    ([mos("hvn", 10, 0.45, "isns", "FORCE_FVF", "GND"), mos("hvn", 7.26, 2, "lb", "nbias", "GND")], 0.0),
     # decision path, NMOS
     ([mos("hvn", 1, 0.45, "MODE", "enb", "GND", DOWN), mos("hvn", 1.5, 0.45, "en", "enb", "GND", DOWN),
       mos("hvn", 4, 0.45, "enb", "n1", "GND", DOWN), mos("hvn", 0.3, 0.6, "n1", "det", "GND"),
       mos("hvn", 1, 0.45, "det", "FORCE_2ST", "GND", "+--"),
       mos("hvn", 2, 0.5, "det", "VIN", "sink", "+--")], 0.0),
     # reference, hysteresis switch, power-up hold, first pull-up
-    (pattern("DRRHRLRHRHRHRLRHRRD", REFERENCE)
+    (pattern("DRLRHRLRHRHRHRLRHRLRD", REFERENCE)
      + [mos("hvp", 0.5, 0.4, "det", "n1", "hyst"), mos("hvp", 0.5, 0.4, "det", "bgood", "VIN", "-++"),
         mos("hvp", 4, 0.4, "n1", "det", "VIN", FLIPPED)], 0.0),
     # drivers
