@@ -1,4 +1,4 @@
-* capacitance of the routes between the blocks, from signoff extract of the top level at 86c5177
+* capacitance of the routes between the blocks, from signoff extract of the top level at 99cae83
 * Written by layout/route_loads.py (make route-loads): each net's extracted capacitance in the drawn
 * top level less what the blocks' own extractions hold on their pins.
 .subckt ldo_routes GND x mg isns en enb IBIAS pbias vcasn bgood
