@@ -15,7 +15,7 @@ xenv VIN VREF IBIAS MODE 0 bench_env
 * are two nets here with the probe between them.
 xbias VIN 0 IBIAS VOUT pbias vcasn bgood ldo_bias
 xfvf VIN 0 VOUT VSNS VREF x en enb IBIAS pbias vcasn vamp vctrl bgood ldo_fvf
-xstage2 VIN 0 x mg enb IBIAS pbias bgood ldo_stage2
+xstage2 VIN 0 x mg enb IBIAS bgood ldo_stage2
 xmodecmp VIN 0 VOUT isns IBIAS bgood FORCE_2ST 0 en enb MODE ldo_modecmp
 xpass VIN 0 VOUT VOUT x mg isns ldo_pass
 xroutes 0 x mg isns en enb IBIAS pbias vcasn bgood ldo_routes

@@ -15,7 +15,7 @@ xenv VIN VREF IBIAS MODE 0 bench_env
 * so that the time to M_MAIN conducting can be read.
 xbias VIN 0 IBIAS VOUT pbias vcasn bgood ldo_bias
 xfvf VIN 0 VOUT VSNS VREF x en enb IBIAS pbias vcasn vctrl vctrl bgood ldo_fvf
-xstage2 VIN 0 x mg enb IBIAS pbias bgood ldo_stage2
+xstage2 VIN 0 x mg enb IBIAS bgood ldo_stage2
 xmodecmp VIN 0 VOUT isns IBIAS bgood 0 0 en enb MODE ldo_modecmp
 xpass VIN 0 VOUT VMAIN x mg isns ldo_pass
 xroutes 0 x mg isns en enb IBIAS pbias vcasn bgood ldo_routes

@@ -11,6 +11,7 @@ xmin IBIAS IBIAS GND GND sg13_hv_nmos w=4u l=2u ng=2 as=1.02p ad=0.68p ps=6.04u 
 * PMOS GATE
 xmps pbias IBIAS GND GND sg13_hv_nmos w=4u l=2u ng=2 as=1.02p ad=0.68p ps=6.04u pd=4.68u $ two units, 2 uA
 xmpd pbias pbias VIN VIN sg13_hv_pmos w=8u l=2u ng=2 as=2.04p ad=1.36p ps=10.04u pd=8.68u $ two PMOS units as the diode
+xcpb pbias GND cap_cmim w=24u l=24u $ about 0.87 pF: pbias lags VIN at 100 kHz (the diode's gm against it), so the x load drives C_M's share of VIN's ripple into x. It scales with C_M times the diode's gm over the x load's, a ratio of units that holds over the corners; 3.2 pF overdid it
 
 * CASCODE GATE
 xmcs vcasn pbias VIN VIN sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit, 1 uA

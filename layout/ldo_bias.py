@@ -152,20 +152,30 @@ x_channel = x_end + 3.0
 column_x = {net: x_channel + k * COLUMN_PITCH for k, net in enumerate(PORTS + INNER)}
 reach = {net: [] for net in column_x}
 
-# MIM CAPACITOR
-# The top plate leaves on TopMetal1 below the capacitor, where a stack lands it on Metal4 clear of
-# the bottom plate's Metal5.
+# MIM CAPACITORS
+# Each top plate leaves on TopMetal1 below its capacitor, where a stack lands it on Metal4 clear of
+# the bottom plate's Metal5. The pbias capacitor stands right of the bgsense one, tops aligned, and
+# both bottom plates meet one GND line.
 SIDE = 11.5
+SIDE_P = 24.0
+
+
+def mim(net, side, x_cap, y_cap):
+    place(pcell("cmim", w=um(side), l=um(side), model="cap_cmim"), x_cap, y_cap)
+    x_land, y_land = x_cap + 3.0, y_cap - 2.5
+    box("TopMetal1", x_land - 1.0, y_land, x_land + 1.0, y_cap + 3.0)
+    via(x_land, y_land, "Metal4", "TopMetal1")
+    m4_lines.append((net, y_land, x_land))
+
+
 x_cap = max(column_x.values()) + 3.0
 y_cap = y - SIDE - 4.0
-place(pcell("cmim", w=um(SIDE), l=um(SIDE), model="cap_cmim"), x_cap, y_cap)
-x_land = x_cap + 3.0
-y_land = y_cap - 2.5
-box("TopMetal1", x_land - 1.0, y_land, x_land + 1.0, y_cap + 3.0)
-via(x_land, y_land, "Metal4", "TopMetal1")
-m4_lines.append(("bgsense", y_land, x_land))
+mim("bgsense", SIDE, x_cap, y_cap)
+mim("pbias", SIDE_P, x_cap + SIDE + 3.0, y_cap + SIDE - SIDE_P)
+x_ground = x_cap + SIDE + 3.0 + SIDE_P - 3.0
+via(x_ground, y_cap + 6.0, "Metal4", "Metal5")
 via(x_cap + 8.0, y_cap + 6.0, "Metal4", "Metal5")
-m4_lines.append(("GND", y_cap + 6.0, x_cap + 8.0))
+m4_lines.append(("GND", y_cap + 6.0, x_ground))
 
 # Tracks that start right of their column, as xmgd's drain does, run back to it on Metal2.
 for net, y_track, x_min, x_max in tracks:

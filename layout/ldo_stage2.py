@@ -5,7 +5,8 @@ import pya
 #                     its centre, so both share one centroid. The kill switch xmnk stands beside it.
 #   M2                xm2, HV PMOS 3u/0.4u as in M_SUB, one row with its switch xmsw2 next to it.
 #   I_off             xmoff, HV PMOS 4u/2u, ten rows of fifteen units in the VIN well.
-# The unmatched devices (xmkeep, xmoffsw, xmhx, xmhm) end the NMOS and PMOS rows.
+# The unmatched devices (xmkeep and the diode's feed xmof, xmoffsw, xmhx, xmhm and I_off's diode xmod)
+# end the NMOS and PMOS rows.
 # Each of those two rows routes its sources and drains down to Metal2 tracks and its gates up to
 # Metal2 tracks, and every track runs left to a channel of one Metal3 column per net at the block's
 # edge. The I_off rows are drawn like the pass block's arrays: sources on Metal2 to a VIN bar and
@@ -23,8 +24,8 @@ LAYERS = {
     "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
 }
 MOS = {"hvp": ("pmosHV", "sg13_hv_pmos"), "hvn": ("nmosHV", "sg13_hv_nmos")}
-PORTS = "x mg GND VIN enb bgood nbias pbias".split()
-COLUMNS = "x mg GND VIN enb bgood nbias d2 d2x pbias soff".split()  # left to right, soff next to the I_off rows
+PORTS = "x mg GND VIN enb bgood nbias".split()
+COLUMNS = "x mg GND VIN enb bgood nbias d2 d2x poff soff".split()  # left to right, soff next to the I_off rows
 # Up to about 2.3 mA flows in mg and GND and 0.4 mA in d2 and M2's source, so tracks and columns
 # carry 2 mA/um of Metal2 or Metal3 and each junction 0.4 mA a via (SG13G2 Process Specification,
 # section 2.15).
@@ -195,7 +196,8 @@ def row(y_base, devices, tie):
 mirror = units("hvn", 5, 0.45, "-BBABBBBBBABB-", "GND", {"A": "d2", "B": "mg"}, "d2")
 kill = mos("hvn", 2, 0.45, ["GND", "d2"], "enb")
 keeper = mos("hvn", 0.5, 10, ["GND", "mg"], "nbias")
-y, _ = row(0.0, [mirror, kill, keeper], ("GND", "ptap1"))
+feed = mos("hvn", 2, 2, ["GND", "poff"], "nbias")
+y, _ = row(0.0, [mirror, kill, keeper, feed], ("GND", "ptap1"))
 
 # PMOS ROW: M2 AND ITS SWITCH, OFFSET SWITCH, HOLDS
 copy = units("hvp", 3, 0.4, "-uuuuuuuuuuuu-", "VIN", {"u": "d2x"}, "x")
@@ -203,11 +205,12 @@ switch = mos("hvp", 10, 0.4, ["d2x", "d2"] * 4, "enb")
 offset_switch = mos("hvp", 10, 0.4, ["soff", "mg", "soff"], "enb")
 hold_mg = mos("hvp", 4, 0.4, ["VIN", "mg"], "bgood")
 hold_x = mos("hvp", 2, 0.4, ["VIN", "x"], "bgood")
-y, y0_pmos = row(y, [copy, switch, offset_switch, hold_mg, hold_x], ("VIN", "ntap1"))
+diode = mos("hvp", 4, 2, ["VIN", "poff"], "poff")
+y, y0_pmos = row(y, [copy, switch, offset_switch, hold_mg, hold_x, diode], ("VIN", "ntap1"))
 
 # I_OFF ROWS
 # Each gap holds the row below's gate line, a well tie and the VIN bar that takes the sources above.
-offset = units("hvp", 4, 2, "-" + "o" * 15 + "-", "VIN", {"o": "soff"}, "pbias")
+offset = units("hvp", 4, 2, "-" + "o" * 15 + "-", "VIN", {"o": "soff"}, "poff")
 GAP = 2.5
 length = (len(offset["columns"]) - 1) * pitch(offset) + 0.3
 
@@ -240,7 +243,7 @@ for n in range(10):
             cuts("Via2", column, y + 1.5, y + 2.5)
     drains = [column for column, net in zip(columns, offset["columns"]) if net == "soff"]
     to_column("soff", y + 2.0, "Metal3", drains[-1] + 0.2, 1.0)
-    to_column("pbias", y + 4.35, "Metal1", contacts[-1] + 0.13, 0.26)
+    to_column("poff", y + 4.35, "Metal1", contacts[-1] + 0.13, 0.26)
     y += 4 + GAP
 gap(y)
 array_top = y - GAP + 2.6

@@ -18,7 +18,7 @@ iload VOUT 0 0
 cload VOUT 0 100p
 xbias VIN 0 IBIAS VOUT pbias vcasn bgood ldo_bias
 xfvf VIN 0 VOUT VOUT VREF x en enb IBIAS pbias vcasn vctrl vctrl bgood ldo_fvf
-xstage2 VIN 0 x mg enb IBIAS pbias bgood ldo_stage2
+xstage2 VIN 0 x mg enb IBIAS bgood ldo_stage2
 xpass VIN 0 VOUT VOUT x mg isns ldo_pass
 
 .control

@@ -13,7 +13,7 @@ venb enb 0 0
 vx x 0 1.2
 visns isns 0 0.7
 xbias VIN 0 IBIAS VOUT pbias vcasn bgood ldo_bias
-xstage2 VIN 0 x mg enb IBIAS pbias bgood ldo_stage2
+xstage2 VIN 0 x mg enb IBIAS bgood ldo_stage2
 xpass VIN 0 VOUT VOUT x mg isns ldo_pass
 
 .control

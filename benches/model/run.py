@@ -31,7 +31,7 @@ LEAF_NODES = {
     "ldo_bias": {**SUPPLIES, **BIASES, "IBIAS": "IBIAS", "VOUT": "VOUT"},
     "ldo_fvf": {**SUPPLIES, **BIASES, "nbias": "IBIAS", "VOUT": "VOUT", "VSNS": "VSNS", "VREF": "VREF", "x": "x",
                 "en": "en", "enb": "enb", "vamp": "vctrl", "vctrl": "vctrl"},
-    "ldo_stage2": {**SUPPLIES, "x": "x", "mg": "mg", "enb": "enb", "nbias": "IBIAS", "pbias": "pbias", "bgood": "bgood"},
+    "ldo_stage2": {**SUPPLIES, "x": "x", "mg": "mg", "enb": "enb", "nbias": "IBIAS", "bgood": "bgood"},
     "ldo_modecmp": {**SUPPLIES, "VOUT": "VOUT", "isns": "isns", "nbias": "IBIAS", "bgood": "bgood", "FORCE_2ST": "0", "FORCE_FVF": "0",
                     "en": "en", "enb": "enb", "MODE": "MODE"},
     "ldo_pass": {**SUPPLIES, "VOUT": "VOUT", "VMAIN": "VOUT", "x": "x", "mg": "mg", "isns": "isns"},
