@@ -28,8 +28,9 @@ cload VOUT 0 {cload}
 * stepping, source stepping or the transient fallback took 5 to 35 s an operating point, about 40
 * minutes a run at slow_cold. The start values are the levels at zero load in FVF mode at slow_cold,
 * tt and fast_hot, told apart by vdd (1.5, 1.8 and 2.0 V) and weighted by a parabola in it, because
-* from the tt levels the first operating point at slow_cold needed gmin and source stepping. A seed
-* sets where Newton starts, not where it ends.
+* from the tt levels the first operating point at slow_cold needed gmin and source stepping. poff, the
+* diode of I_off, starts from pbias's levels, which it copies. A seed sets where Newton starts, not
+* where it ends.
 .param wslow={(vdd-1.8)*(vdd-2)/0.15} wtyp={(vdd-1.5)*(2-vdd)/0.06} wfast={(vdd-1.5)*(vdd-1.8)/0.1}
 .param s1={1.1946*wslow+1.199*wtyp+1.2012*wfast} s2={1.1946*wslow+1.199*wtyp+1.2012*wfast}
 + s3={0*wslow+0*wtyp+0*wfast} s4={1.1946*wslow+1.199*wtyp+1.2012*wfast}
@@ -55,6 +56,7 @@ cload VOUT 0 {cload}
 + s44={0.5688*wslow+0.9752*wtyp+1.3041*wfast} s45={0*wslow+0*wtyp+0*wfast}
 + s46={0.9377*wslow+1.3354*wtyp+1.5259*wfast} s47={0*wslow+0*wtyp+0*wfast}
 + s48={1.5*wslow+1.8*wtyp+2*wfast} s49={1.5*wslow+1.8*wtyp+2*wfast}
++ s50={0.5752*wslow+0.9777*wtyp+1.3033*wfast}
 .nodeset v(vout)={s1} v(vsns)={s2} v(mode)={s3} v(load)={s4} v(reference)={s5} v(xload.foot)={s6}
 + v(xload.gate)={s7} v(xload.gated)={s8} v(xload.tail)={s9} v(ibias)={s10} v(xldo.bgood)={s11}
 + v(xldo.en)={s12} v(xldo.enb)={s13} v(xldo.isns)={s14} v(xldo.mg)={s15} v(xldo.pbias)={s16}
@@ -67,6 +69,7 @@ cload VOUT 0 {cload}
 + v(xldo.xfvf.xr)={s41} v(xldo.xmodecmp.det)={s42} v(xldo.xmodecmp.hyst)={s43}
 + v(xldo.xmodecmp.lb)={s44} v(xldo.xmodecmp.n1)={s45} v(xldo.xmodecmp.sink)={s46}
 + v(xldo.xstage2.d2)={s47} v(xldo.xstage2.d2x)={s48} v(xldo.xstage2.soff)={s49}
++ v(xldo.xstage2.poff)={s50}
 
 * TIAN PROBE
 vprobe VSNS VOUT dc 0 ac 0
@@ -85,7 +88,8 @@ set seeds = ( vout vsns mode load reference xload.foot xload.gate xload.gated xl
 + xldo.xfvf.fold xldo.xfvf.foldr xldo.xfvf.n3 xldo.xfvf.n3s xldo.xfvf.o1 xldo.xfvf.o1d xldo.xfvf.s2
 + xldo.xfvf.s2off xldo.xfvf.sa xldo.xfvf.sb xldo.xfvf.sfr xldo.xfvf.sink2 xldo.xfvf.sxr
 + xldo.xfvf.tail xldo.xfvf.vrep xldo.xfvf.xr xldo.xmodecmp.det xldo.xmodecmp.hyst xldo.xmodecmp.lb
-+ xldo.xmodecmp.n1 xldo.xmodecmp.sink xldo.xstage2.d2 xldo.xstage2.d2x xldo.xstage2.soff )
++ xldo.xmodecmp.n1 xldo.xmodecmp.sink xldo.xstage2.d2 xldo.xstage2.d2x xldo.xstage2.soff
++ xldo.xstage2.poff )
 save i(vload) i(vprobe) $seeds
 
 * Working vectors live in the constants plot, which every later analysis can read and update.
