@@ -1,4 +1,4 @@
-* 2 uA in at IBIAS, 4 uA from VIN, 33 uA bleed on VOUT
+* 2 uA in at IBIAS, 3.5 uA from VIN (the pbias diode, the cascode gate and the bias-good sense), 33 uA bleed on VOUT
 * IBIAS and pbias are the gates of 1 uA units (HV NMOS w=2u l=2u, HV PMOS w=4u l=2u). The NMOS units of
 * every block take IBIAS itself as their gate (the other blocks name it nbias), so that no copy
 * referred to VIN lies between the pin and them: one through pbias and a PMOS mirror would carry about

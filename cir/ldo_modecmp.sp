@@ -1,8 +1,8 @@
 * 1.5 to 2.0 V, 4.5 to 5.1 uA from VIN in FVF mode and 12.5 to 14.0 uA in two-stage mode, MODE at VOUT level
 * Trips at isns rising and falling: 2.60 and 1.71 uA at tt, 2.79 and 1.86 uA at slow_cold, 2.52 and 1.65 uA at fast_hot (ratio 1.50 to 1.53)
-* en switches 8.8 to 9.3 ns after a 1 to 20 uA ramp in 100 ns crosses the rising trip at the sign-off corners
-* With 30 mismatch samples at each sign-off corner the rising trip stays within 2.09 to 3.62 uA, the falling trip within 1.32 to 2.46 uA and the ratio within 1.43 to 1.58
-* (all from signoff sim of blk_modecmp at the three sign-off corners, extracted, with the local diode of four units)
+* en switches 8.8 to 9.3 ns after a 1 to 20 uA ramp in 100 ns crosses the rising trip at the sign-off corners, and 9.74 ns at ss_hot_low
+* With 30 mismatch samples at each sign-off corner the rising trip stays within 1.88 to 3.40 uA, the falling trip within 1.23 to 2.33 uA and the ratio within 1.457 to 1.601
+* (all from blk_modecmp at the sign-off corners in the CI run at 81d6a6e, extracted)
 .subckt ldo_modecmp VIN GND VOUT isns nbias bgood FORCE_2ST FORCE_FVF en enb MODE
 
 * SENSE INPUT

@@ -317,10 +317,15 @@ Found while ldo_bias, ldo_stage2, ldo_modecmp and the top level were drawn, and 
    * - D8
      - Supply rejection on the drawn regulator fell to 20.09 dB at fast_hot and 1.5 V (20.22 at slow_cold, 20.20 at tt), from 20.84 dB with the blocks as schematics. The row is met with 0.09 dB to spare, and the loss is not yet traced to a net.
      - medium
-     - None yet. The row holds at every corner on the extracted top level, and the stretch row (25 dB) stays missed.
+     - Superseded by D10: the extracted top reads 35.16 dB at its worst corner, fast_hot (CI run at 81d6a6e).
      - ldo_top (row psr on the extracted regulator); psr in signoff/ldo.toml
    * - D9
      - Magic extracts no wire resistance, so the IR drop of the 20 mA VIN and VOUT paths in the top level is in no run.
      - low
      - Sized by hand from the kit's current-density rules (README, Layout): VOUT on 10 um of TopMetal1, VIN on the pass block's own 2.94 um bus, GND on 1.6 um with 9 vias a junction.
      - none; the widths are in the layout script's comments
+   * - D10
+     - Supply rejection read 17.6 dB at ss, 105 C, 1.5 V; nbias, copied from VIN, carried its ripple into the fold.
+     - high
+     - Fixed: NMOS gates on the IBIAS diode, pbias lagging VIN through 0.87 pF.
+     - psr_hot, crossings

@@ -11,6 +11,8 @@ The three sign-off corners hold process, supply, temperature and passives togeth
 | ss_hot_low | ss | 105 C | 1.5 V | bcs |
 | ss_bcs | ss | -40 C | 1.5 V | bcs |
 | ff_wcs | ff | 105 C | 2.0 V | wcs |
+| ss_hot_wcs | ss | 105 C | 1.5 V | wcs |
+| tt_hot_low | tt | 105 C | 1.5 V | typical |
 
 The passives corners were placed as follows:
 - ss_bcs takes the lowest supply, where slow transistors have the least headroom, and -40 C, where the stacked thresholds of the bias, the fold cascode and the replica amplifier are highest. The same transistors and passives at 105 C are already ss_hot_low.
@@ -160,3 +162,17 @@ With 20 ns steps the handover at ff_wcs stopped with 'timestep too small' at nod
 ## With every block drawn
 
 signoff/crossings.toml now simulates the drawn blocks as extracted, as signoff/ldo.toml does, because the schematics no longer carry estimated wire loads. `signoff sim signoff/crossings.toml blk_modecmp --corner ss_hot_low` on the extracted comparator read a decision delay of 9.70 ns (9.32 to 10.08 ns over 30 mismatch samples, which no row limits), a rising trip of at most 3.60 uA and a falling trip of at least 1.47 uA over the samples, and a hysteresis ratio of 1.488 (1.458 at least over the samples). The other crossings and rows were left to the whole run.
+
+## Hot corners at the lowest input
+
+Slow and typical transistors at 105 C and 1.5 V in are where the control units' transconductance and the pass devices' gm over gds are lowest, and the sign-off corners never run them. signoff/crossings.toml holds two more corners for them, ss_hot_wcs and tt_hot_low, with the specification's supply rejection row at both (psr_hot) and its undershoot row at ss_hot_wcs (undershoot_hot), on the same extracted blocks and route loads as signoff/ldo.toml. The block rows keep their four crossings. Before the bias change in the note on supply rejection when hot, psr read 17.58 dB at ss_hot_wcs and 19.14 dB at tt_hot_low, and the step 250.1 mV at ss_hot_wcs.
+
+In the CI run at 81d6a6e:
+
+| Row | Limit | ss_hot_wcs | tt_hot_low |
+|---|---|---|---|
+| psr_hot (psr.psr_100k_db) | at least 20 dB | 36.03 | 37.65 |
+| undershoot_hot (step_up.undershoot_mv) | at most 250 mV | 242.7 | |
+
+The same run read the block rows at the four crossings: main_entry 0.372 mA at least (ff_wcs), main_share 3.86 at least (ss_bcs), main_drive 34.4 mA at least (ss_hot_low), hysteresis_low_supply 1.492 at least (ss_hot_low), decision_delay 9.74 ns at most (ss_hot_low), and over 30 samples a crossing a falling trip of 1.238 uA at least and a rising trip of 3.40 uA at most (ss_bcs), with the ratio at 1.457 or more.
+

@@ -38,3 +38,8 @@ In the CI run at fe1db08, stab at slow_cold and 20 pF lost every row: the fallin
 - Both sweeps now run between zero and 0.6 mA, which is still well past every trip (0.21 to 0.23 mA rising), in 1200 points each instead of 4000, and the falling sweep starts from 0.6 mA.
 - The first seeds are the zero-load FVF levels of all three corners, weighted by a parabola in vdd, because from the tt levels alone the first operating point at slow_cold needed gmin and source stepping. A scratch deck then solved it in 14 to 17 Newton iterations.
 - `signoff sim` of stab at every corner and load at 73adc09, on signoff/ldo.toml and on signoff/ldo_top.toml, completed every point, and the CI run at 15e98a1 did too. The rising sweep's trip and the falling sweep's first point at slow_cold still go through gmin stepping or the transient.
+
+## With pbias's capacitor to ground
+
+The whole CI run at 104f14f lost every stab row on signoff/ldo_top.toml at tt, at 20 and 100 pF. The first operating point after zero load (0.1 mA, FVF mode held) failed Newton, gmin and source stepping, the transient fallback stopped on a timestep too small, and every later point read NaN. In copies of the 100 pF deck, the capacitor from pbias to ground (see the note on supply rejection when hot) removed, taken to VOUT or IBIAS, or given 200 kohm in series, every point solved; the fallback at 250 ns steps or over 500 us stopped once, and at 100 ns it solved every point. The capacitor stays on ground, where the rejection needs it, and the three regulator configurations now run the fallback at 100 ns steps. `signoff sim` of stab on signoff/ldo_top.toml at every corner and load then completed every point, and stab seeds poff, I_off's diode, from pbias's levels. The CI run at 81d6a6e then completed every stab point on both configurations, with no stop in the fallback.
+
