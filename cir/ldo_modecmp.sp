@@ -41,7 +41,7 @@ xmo25 sink isns GND GND sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u
 xmc det VIN sink GND sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ gate at VIN hides the mirror drains from det; W/L 4 keeps sink above 0.7 V at 17 uA
 
 * REFERENCE
-xmln lb nbias GND GND sg13_hv_nmos w=7.26u l=2u ng=1 as=2.47p ad=2.47p ps=15.2u pd=15.2u $ 3.63 nbias units, 3.63 uA: sets both trips, long so that it follows IBIAS; the trips' worst mismatch samples then lie as far inside 4 uA as above 1.2 uA
+xmln lb nbias GND GND sg13_hv_nmos w=7.26u l=2u ng=1 as=2.47p ad=2.47p ps=15.2u pd=15.2u $ 3.63 nbias units, 3.63 uA: sets both trips, long so that it follows IBIAS; 5% under 3.84 units, which put one mismatch draw's worst samples about as far inside 4 uA as above 1.2 uA (the draws change whenever a device ahead of the comparator does)
 xmld1 lb lb VIN VIN sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ local diode of four reference units: the copies match it at every corner, where short units on the long pbias diode moved 22% at ss, 105 C; four rather than two take 1.4 times less mismatch into both trips
 xmld2 lb lb VIN VIN sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit
 xmld3 lb lb VIN VIN sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit

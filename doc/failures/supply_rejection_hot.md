@@ -40,7 +40,7 @@ The whole regulator as drawn read 23.80 dB at ss_hot_wcs and 24.02 dB at tt_hot_
 ## What the fix moved
 
 - The bleed and the fold sink now carry the pin's current, about 4% less than before at 2.0 V: the bleed block run reads 34.1 to 34.5 uA (35.96 uA before at fast_hot). The quiescent current at tt fell from 78.6 to 75.2 uA.
-- The comparator's mismatch samples were drawn anew, because two devices left the netlist before it. trip_rising read 4.26 uA at slow_cold sample 4 (limit 4 uA; 3.94 uA before, with sigma 0.46 uA then and 0.49 uA now). The comparator's local diode now has four units instead of two, fed 3.63 nbias units, which takes sigma to 0.36 uA at slow_cold and puts the worst samples at 3.62 uA rising and 1.32 uA falling.
+- The comparator's mismatch samples were drawn anew, because two devices left the netlist before it. trip_rising read 4.26 uA at slow_cold sample 4 (limit 4 uA; 3.94 uA before, with sigma 0.46 uA then and 0.49 uA now). The comparator's local diode now has four units instead of two, fed 3.63 nbias units, which takes sigma to 0.36 uA at slow_cold and put the worst samples at 3.62 uA rising and 1.32 uA falling in `signoff sim` of blk_modecmp at 99cae83 (the CI run at 81d6a6e, with other draws, reads 3.40 and 1.231 uA).
 - The step's undershoot at ss_hot_wcs read 250.1 mV before the change and 249.9 mV after it (step_up on signoff/crossings.toml), and 251.2 and 251.4 mV on the whole regulator as drawn (step_up_fast with a 1 us edge): the specification's 250 mV was missed there before the change too. In the first 60 ns of the step, before the mode changes, x follows VOUT only through C_M and the zero resistor, and the mode changes when M_SUB's current reaches the rising trip. Scratch copies of the step at ss_hot_wcs read 245.3 mV with 4 kohm instead of 6 kohm in FVF mode, 248.4 mV with one more bleed unit and 247.6 mV with a 10% lower trip. The zero resistor is now 4 kohm in FVF mode, which took pm_0ma at fast_hot and 100 pF from 57.9 to 54.8 deg in a scratch copy of stab. With it and the comparator's 5% smaller feed, step_up read 244.1 mV at ss_hot_wcs on signoff/crossings.toml and step_up_fast 244.9 mV on the drawn top.
 - The whole CI run at 2d89c8c then failed only function and function_tt (handover 60.2 mV at fast_hot and 47.6 mV at tt on signoff/ldo.toml, 59.8 mV on the drawn top; 31.4 mV before). As the load falls through the main path's exit, mg rises to VIN and xmoff, the 300 pbias units of I_off, leaves saturation. Its channel charge lifted pbias by 12 mV at fast_hot, so the x load fell and VOUT rose 27 mV before the falling trip. Before the change, nbias was a copy of pbias and the fold sink fell with it, which balanced the x load. Scratch copies of the drawn top's handover read 58.5 mV with the bias change alone, and 59.6 and 58.7 mV with the comparator's old feed or the old zero resistor. I_off now copies a local diode in ldo_stage2 (one pbias-sized unit fed by one nbias unit, 1 uA), which read 32.4 mV.
 - xmoff's drain capacitance had been most of the capacitance to ground that made pbias lag VIN at 100 kHz. Without it, psr read 20.98 dB at ss_hot_wcs. The lag makes the x load push current into x as VIN rises, which is what C_M needs to carry x along with VIN. Scratch copies of the psr deck at ss_hot_wcs with a capacitor from pbias to ground read 31.4 dB with 0.8 pF, 28.4 dB with 1.6 pF and 15.8 dB with 3.2 pF. The current that the lag injects scales with C_P times the x load's gm over the pbias diode's, against the C_M current that it replaces, so it holds over the corners as a ratio of units and capacitors. ldo_bias now has 24 um by 24 um of MIM (about 0.87 pF) from pbias to GND. The stress bench with it read vout_peak_no_ibias 0.44 V and lv_stress 1.09 V, so the capacitor does not turn the PMOS units on during a VIN ramp with IBIAS missing.
