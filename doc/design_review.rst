@@ -325,7 +325,7 @@ Found while ldo_bias, ldo_stage2, ldo_modecmp and the top level were drawn, and 
      - Sized by hand from the kit's current-density rules (README, Layout): VOUT on 10 um of TopMetal1, VIN on the pass block's own 2.94 um bus, GND on 1.6 um with 9 vias a junction.
      - none; the widths are in the layout script's comments
    * - D10
-     - Supply rejection read 17.6 dB at ss, 105 C, 1.5 V; nbias, copied from VIN, carried its ripple into the fold.
+     - Supply rejection read 17.6 dB at ss, 105 C, 1.5 V: nbias, copied from VIN, carried ripple into the fold.
      - high
      - Fixed: NMOS gates on the IBIAS diode, pbias lagging VIN through 0.87 pF.
-     - psr_hot, crossings
+     - psr_hot, CI run 81d6a6e
